@@ -1,0 +1,64 @@
+# olegrayladder: build, tests and benches. Every target runs from the project's root.
+# Main job:  make ramp   (whole circuit walking 0 -> 127 -> 0 at typical; prints the transfer, plots it)
+# Tests:     make test   (the measurements' own tests)
+SHELL := /bin/bash
+VENV  := build/venv
+PY    := $(VENV)/bin/python3
+# post scripts run as "python3 measure/X.py": the project's venv comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+SIM   := signoff sim signoff/olegrayladder.toml
+
+.PHONY: all venv rtl stepper-cells test ramp stepper-cases signoff signoff-models signoff-core clean
+all: venv rtl
+
+# Python for the measurements: numpy, scipy, matplotlib, pytest (requirements.txt)
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+# The stepper, compiled for ngspice's d_cosim (Icarus)
+rtl: build/rtl/ogl_stepper.vvp
+build/rtl/ogl_stepper.vvp: rtl/ogl_stepper.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# The stepper synthesised to the kit's standard cells (typical Liberty) and written as one SPICE
+# subcircuit for the power bench (generated; rtl/cells_to_spice.py)
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+stepper-cells: build/rtl/ogl_stepper_cells.sp
+build/rtl/ogl_stepper_cells.sp: rtl/ogl_stepper.sv rtl/cells_to_spice.py
+	@mkdir -p $(@D)
+	yosys -q -p "read_slang rtl/ogl_stepper.sv; synth -top ogl_stepper -flatten; \
+	  dfflibmap -liberty $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  abc -liberty $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  write_verilog -noattr -noexpr build/rtl/ogl_stepper_syn.v"
+	$(PY) rtl/cells_to_spice.py build/rtl/ogl_stepper_syn.v $(CELLS)/spice/sg13g2_stdcell.spice $@
+
+# The stepper's directed wake and ready cases (second review of the plan, cases 1 and 3), in Icarus.
+# Prints "checks = N" and "failures = N"; signoff's stepper_cases bench judges them.
+stepper-cases:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/wake_cases.vvp tb/ogl_stepper_wake_cases.sv rtl/ogl_stepper.sv
+	vvp -n build/rtl/wake_cases.vvp
+
+# The measurements' own tests
+test: venv rtl stepper-cells
+	$(PY) -m pytest -q tests
+
+# Main job: the whole circuit's ramp at typical (schematic), its transfer printed and plotted
+ramp: venv rtl
+	$(SIM) ramp --corner tt --samples 0
+	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png
+
+# The project's sign-off, whole, on each configuration (as CI runs it)
+signoff: signoff-models signoff-core
+signoff-models: venv rtl stepper-cells
+	signoff run signoff/olegrayladder.toml
+signoff-core: venv rtl
+	signoff run signoff/ogl_core.toml
+
+clean:
+	rm -rf build
