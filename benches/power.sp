@@ -53,8 +53,6 @@ tran 2n 16u 0 5n
 meas tran idh avg i(vddh) from=8u to=16u
 meas tran idl avg i(vddl) from=8u to=16u
 meas tran irh avg i(vrh) from=8u to=16u
-meas tran irh_min min i(vrh) from=8u to=16u
-meas tran irh_max max i(vrh) from=8u to=16u
 meas tran pd_max max v(pd) from=8u to=16u
 * the code must walk in the window: count G0's edges (a stuck stepper is a failed run, in power.py)
 let half = v(vddl)[length(v(vddl))-1] / 2
@@ -64,16 +62,12 @@ let vddh_uw = -idh * v(vddh)[length(v(vddh))-1] * 1e6
 let vddl_uw = -idl * v(vddl)[length(v(vddl))-1] * 1e6
 let vrefh_uw = -irh * 1.1 * 1e6
 let active_uw = vddh_uw + vddl_uw + vrefh_uw
-let vrefh_ua_low = -irh_max * 1e6
-let vrefh_ua_high = -irh_min * 1e6
 let g0_span_us = (g0_edges_last - g0_edges_first) * 1e6
 let pd_max_v = pd_max
 echo "vddh_uw $&vddh_uw" > power.txt
 echo "vddl_uw $&vddl_uw" >> power.txt
 echo "vrefh_uw $&vrefh_uw" >> power.txt
 echo "active_uw $&active_uw" >> power.txt
-echo "vrefh_ua_low $&vrefh_ua_low" >> power.txt
-echo "vrefh_ua_high $&vrefh_ua_high" >> power.txt
 echo "g0_span_us $&g0_span_us" >> power.txt
 echo "pd_max_v $&pd_max_v" >> power.txt
 .endc

@@ -1,8 +1,7 @@
 """Active power of the whole circuit, from the power bench's power.txt (benches/power.sp).
 
 power.txt holds "name value" lines: vddh_uw, vddl_uw, vrefh_uw (power from each supply over the
-stepping window, the synthesised stepper on VDDL included), active_uw (their sum), vrefh_ua_low and
-vrefh_ua_high (the VREFH current's range over the codes walked), g0_span_us (time from G0's first to
+stepping window, the synthesised stepper on VDDL included), active_uw (their sum), g0_span_us (time from G0's first to
 its fourth edge in the window) and pd_max_v (PD's highest level in the window).
 The run fails, and prints no figure, on a missing file or line, a non-number, a negative supply
 power, a sum that does not add up, a stepper that did not walk (G0 toggles once per two steps at
@@ -14,9 +13,8 @@ import os
 
 from oglmeas import Fail, check_log, main
 
-NAMES = ("vddh_uw", "vddl_uw", "vrefh_uw", "active_uw", "vrefh_ua_low", "vrefh_ua_high",
-         "g0_span_us", "pd_max_v")
-PRINTED = NAMES[:6]
+NAMES = ("vddh_uw", "vddl_uw", "vrefh_uw", "active_uw", "g0_span_us", "pd_max_v")
+PRINTED = NAMES[:4]
 VDDL_MIN = 1.08  # the lowest logic supply of the corners: PD must stay below half of it
 
 

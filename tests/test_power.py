@@ -35,8 +35,6 @@ def test_known_answer(tmp_path):
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert f["active_uw"] == pytest.approx(302.5)
-    assert f["vrefh_ua_low"] == pytest.approx(12.0)
-    assert f["vrefh_ua_high"] == pytest.approx(52.0)
 
 
 def test_sum_that_does_not_add_up_fails(tmp_path):
