@@ -36,6 +36,18 @@ XCWOUT out 0 cparasitic c=10f
 VPR inn out dc 0 ac 1
 IPR 0 out dc 0 ac 0
 
+* The operating point: the PD shifter is a latch and the bias a loop with two solutions, so
+* ngspice's gmin and source stepping fail from zero and it would fall back to a transient
+* operating point (the measure refuses it). These guesses put the latch in its PD-low state, the
+* bias on its live branch and the buffer at its working point; the solver converges from them.
+* Values from a typical run: PB ~1.07 V below VDDH, the diode NA ~1.27 V, rhigh at 0.26 V.
+.nodeset v(pb)={vdd-1.07} v(pdh)=0 v(xbias.pdhb)={vdd} v(xbias.na)=1.27 v(xbias.nr)=0.26
+.nodeset v(xbias.st)=0 v(xbias.xsh.inb)={vddl} v(xbias.xsh.x)={vdd} v(xbias.xsh.y)=0
+.nodeset v(xbias.xsh.sx)={vdd} v(xbias.xsh.sy)={vdd} v(xbias.xsh.pa)={vdd} v(xbias.xsh.pb)={vdd}
+.nodeset v(xbias.xsh.na)=0 v(xbias.xsh.nb)={vdd} v(xbias.xsh.ia)={vdd} v(xbias.xsh.ib)=0
+.nodeset v(xbuf.t)=0 v(xbuf.live)={vdd} v(xbuf.liveb)=0 v(xbuf.tail)={vdd-1.25} v(xbuf.s1)={vdd-1.55}
+.nodeset v(xbuf.s2)={vdd-1.55} v(xbuf.d1)=0.92 v(xbuf.n1)=0.92 v(out)=0.8 v(inn)=0.8
+
 .control
 set num_threads=1
 op

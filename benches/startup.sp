@@ -7,8 +7,10 @@
 *   R  the reference: VDDH up, PD low, its operating point forced live by .nodeset on its loop
 * The reference-branch current of each copy is read as the voltage on its rhigh resistor, v(x*.nr)
 * (the same resistor in every copy, so the ratio to the reference is the current's ratio).
-* Written to startup.txt (time, supplies 1-2, PD 3, each v(nr), OUT and INP of case 3) for
-* measure/startup.py.
+* The reference copy's bias and buffer have their own supplies (VDDR, VDDRB, both {vdd}) so that
+* their currents are read apart: the bias's (start-up and PD shifter included) and the buffer's.
+* Written to startup.txt (time, supplies 1-2, PD 3, each v(nr), OUT and INP of case 3, the
+* reference's two supply currents) for measure/startup.py.
 
 .param vin0 = 0.50234375
 * logic and reference supplies, references through 5 Ohm
@@ -21,6 +23,7 @@ VDD1 vdd1 0 PWL(0 0 0.2u 0 1.2u {vdd})
 VDD2 vdd2 0 PWL(0 0 0.2u 0 100.2u {vdd})
 VDD3 vdd3 0 {vdd}
 VDDR vddr 0 {vdd}
+VDDRB vddrb 0 {vdd}
 
 * PD of each copy from a kit buffer on VDDL through 200 Ohm (the stepper's output cell), real edges
 VPD0 pds0 0 0
@@ -51,11 +54,11 @@ Xu2 vdd2 0 pb2 pdh2 inp2 out2 vrefl out2 ogl_buffer
 Xb3 vdd3 vddl 0 pd3 pb3 pdh3 ogl_bias
 Xu3 vdd3 0 pb3 pdh3 inp3 out3 vrefl out3 ogl_buffer
 Xbr vddr vddl 0 pdr pbr pdhr ogl_bias
-Xur vddr 0 pbr pdhr inpr outr vrefl outr ogl_buffer
+Xur vddrb 0 pbr pdhr inpr outr vrefl outr ogl_buffer
 XCP1 pb1 vdd1 cparasitic c=20f
 XCP2 pb2 vdd2 cparasitic c=20f
 XCP3 pb3 vdd3 cparasitic c=20f
-XCPR pbr vddr cparasitic c=20f
+XCPR pbr vddrb cparasitic c=20f
 XCH1 pdh1 0 cparasitic c=20f
 XCH2 pdh2 0 cparasitic c=20f
 XCH3 pdh3 0 cparasitic c=20f
@@ -66,16 +69,30 @@ XCL2 out2 0 cap_cmim w=57.7u l=57.7u
 XCL3 out3 0 cap_cmim w=57.7u l=57.7u
 XCLR outr 0 cap_cmim w=57.7u l=57.7u
 
-* the reference copy starts from its live point: pMOS mirror on, nMOS diode up
-.nodeset v(pbr)={vdd-1.1} v(xbr.na)=1.2 v(xbr.nr)=0.25 v(outr)=0.8
+* Cases 1 and 2 start with VDDH at 0 while VREFL and the inputs are up: their OUT and the input
+* pair's tail then hang on leakage alone, and at -20 C the operating point did not converge (it
+* fell back to a transient). A 1e15 Ohm shunt on every node (3 fA at 3 V, far below any junction's
+* leakage at the hot corner) gives those nodes a value; no start-up is helped by 3 fA.
+.option rshunt=1e15
+
+* the reference copy starts from its live point: pMOS mirror on, nMOS diode up, its PD shifter
+* latched low and its buffer at work (values of a typical run; guesses, the solver moves them)
+.nodeset v(pbr)={vdd-1.07} v(xbr.na)=1.27 v(xbr.nr)=0.26 v(xbr.st)=0 v(outr)=0.8
+.nodeset v(pdhr)=0 v(xbr.pdhb)={vdd} v(xbr.xsh.x)={vdd} v(xbr.xsh.y)=0 v(xbr.xsh.na)=0
+.nodeset v(xbr.xsh.nb)={vdd} v(xbr.xsh.ia)={vdd} v(xbr.xsh.ib)=0 v(xur.live)={vdd} v(xur.liveb)=0
+.nodeset v(xur.tail)={vdd-1.25} v(xur.d1)=0.92 v(xur.n1)=0.92 v(xur.t)=0
+* case 3 starts powered down: its shifter latched high (PDH at VDDH), mirrors off
+.nodeset v(pdh3)={vdd} v(xb3.pdhb)=0 v(xb3.xsh.x)=0 v(xb3.xsh.y)={vdd} v(xb3.xsh.na)={vdd}
+.nodeset v(xb3.xsh.nb)=0 v(xb3.xsh.ia)=0 v(xb3.xsh.ib)={vdd} v(pb3)={vdd} v(xb3.na)=0
+.nodeset v(xu3.t)={vdd} v(xu3.live)=0 v(xu3.liveb)={vdd}
 
 .control
 set num_threads=1
-save time v(vdd1) v(vdd2) v(pd3) v(xb1.nr) v(xb2.nr) v(xb3.nr) v(xbr.nr) v(out3) v(inp3)
-tran 2n 110u 0 20n
+save time v(vdd1) v(vdd2) v(pd3) v(xb1.nr) v(xb2.nr) v(xb3.nr) v(xbr.nr) v(out3) v(inp3) i(vddr) i(vddrb)
+tran 2n 110u 0 10n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata startup.txt v(vdd1) v(vdd2) v(pd3) v(xb1.nr) v(xb2.nr) v(xb3.nr) v(xbr.nr) v(out3) v(inp3)
+wrdata startup.txt v(vdd1) v(vdd2) v(pd3) v(xb1.nr) v(xb2.nr) v(xb3.nr) v(xbr.nr) v(out3) v(inp3) i(vddr) i(vddrb)
 .endc
 .end

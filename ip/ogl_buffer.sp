@@ -23,18 +23,19 @@ XRS1 S1 TAIL VSS rhigh w=2u l=80u
 XRS2 S2 TAIL VSS rhigh w=2u l=80u
 * nMOS mirror load; INN's side is the diode so INN up -> N1 up -> OUT down (negative feedback).
 * L = 4 um: the first stage's output resistance sets the DC gain at fast_hot (72 dB there with
-* L = 2 um in M3, M4 and M6 it was 66 dB)
-XM3 D1 D1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM4 N1 D1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* L = 2 um in M3, M4 and M6 it was 66 dB). W = 12 um: the output stage repeats this unit, and at
+* fast_hot (3x current) with OUT at code 0 (0.5 V) 4 um units left M6 in triode (55 dB there)
+XM3 D1 D1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM4 N1 D1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
 
 * --- second stage: 7 copies of the load unit sink 7 pMOS units: equal Vgs, no systematic offset ---
-XM6A OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6B OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6C OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6D OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6E OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6F OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XM6G OUT N1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XM6A OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6B OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6C OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6D OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6E OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6F OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6G OUT N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
 * pMOS current source, 7 bias units; SR up = 7 units / 5 pF ~ 7 V/us at typical
 XM7A OUT PB VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
 XM7B OUT PB VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
@@ -59,13 +60,22 @@ XMCL OUT PDH VREFL VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMCM OUT LIVEB VREFL VSS sg13_hv_nmos w=12u l=0.6u ng=1
 * N1-D1 tie: ~2 kOhm, so N1 follows D1 with Cc in a few ns (0.5 um wide, it lagged by 0.16 V)
 XMTIE N1 LIVEB D1 VSS sg13_hv_nmos w=2u l=0.6u ng=1
-* live timer: one bias unit charges CLV (1.0 pF) to LIVE's inverter threshold (~1.4 V), ~1.4 pC:
-* ~250 ns after the mirror runs at typical. The tail (2 units) must carry ~1.4 pC into Cc and M6's
-* gates (0.8 V on ~1.6 pF), ~140 ns: the same current sets both times, so the margin holds at every
-* corner. PDH resets it. No static current: once charged the unit sits in triode at VDDH.
-XMLV LIVE PB VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
-XMLR LIVE PDH VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XCLV LIVE VSS cap_cmim w=25.8u l=25.8u
+* live timer: T follows PDH through an RC (rhigh ~0.9 MOhm, cap_cmim 1.0 pF); LIVE rises when T
+* falls below inv1's threshold (~1.2 V): 0.95 us after PD's release at tt, 1.42 us at slow_cold,
+* 0.55 us at fast_hot (startup bench case 3, schematic), against the bias's 0.53/0.68/0.43 us to
+* settle. A fixed RC,
+* not a bias-current timer: the bias takes 0.47-0.73 us to settle at every corner while its final
+* current spans 0.5x-3x, so a timer charged by a mirror unit fired before the output stage was
+* balanced at fast_hot (wake0 65 mV). rhigh's TC (-2300 ppm/K) shortens tau when hot, where the
+* bias settles fastest. No static current: R ends at PDH, the cap holds no DC path.
+XRLV T PDH VSS rhigh w=0.5u l=300u
+XCLV T VSS cap_cmim w=25.8u l=25.8u
+* entering power-down, T is pulled up at once by this follower (to PDH - Vt), so a short PD pulse
+* still re-arms the clamp and the tie; off while running (gate PDH low)
+XMTR VDDH PDH T VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* inv1: T -> LIVE; long channels keep the crowbar current of T's slow edge to a few uA
+XI1P LIVE T VDDH VDDH sg13_hv_pmos w=0.5u l=2u ng=1
+XI1N LIVE T VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 * LIVEB = not LIVE (HV inverter, gates see VDDH: L >= 0.5/0.6 um)
 XILP LIVEB LIVE VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XILN LIVEB LIVE VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1

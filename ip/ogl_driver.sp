@@ -1,7 +1,7 @@
 * ogl_driver: 1.2 V logic to break-before-make 3.3 V complementary gate drive (hand-written).
 * Ports: VDDH (3.0-3.6 V) VDDL (1.08-1.32 V) VSS, IN (1.2 V logic), CTL (= IN at VDDH), CTLB.
-* Parameters: wp, wn = the output inverters' pMOS and nMOS widths; the defaults drive bit 6's
-* DPDT gates (two 360 um switches per output). Smaller bits and the bias's PD shifter pass less.
+* Parameters: wp, wn = the output inverters' pMOS and nMOS widths (ogl_core sets them per bit:
+* bit 6 wp 513u, wn 213u for two 1440 um switch gates per output; the bias's PD shifter 6u, 3u).
 *
 * Chain: LV inverter (complement) -> HV level shifter (nMOS pull-downs against current-limited
 * cross-coupled pMOS) -> cross-coupled NOR pair fed back from the outputs -> two HV inverters each.
@@ -46,14 +46,17 @@ XMPB1 pb y VDDH VDDH sg13_hv_pmos w=12u l=0.5u ng=2
 XMPB2 nb CTL pb VDDH sg13_hv_pmos w=12u l=0.5u ng=2
 
 * --- output inverters, identical for CTL and CTLB so the turn-on edges match.
-* First: fan-out ~5 to the output stage (wp/5, wn/5); second: wp, wn sized for a 1.2 -> 2.2 V rise
-* in <= 0.3 ns into ~2 pF of switch gates at ss, -20 C, 3.0 V (pMOS ~2.4x nMOS for HV mobility).
-XMIA1P ia na VDDH VDDH sg13_hv_pmos w={wp/5} l=0.5u ng=2
-XMIA1N ia na VSS VSS sg13_hv_nmos w={wn/5} l=0.6u ng=2
+* First: fan-out 8 to the output stage (wp/8, wn/8, floored at the 1.2u/0.6u that fan-out 5 gave
+* the smallest driver, the bias's PD shifter): at bit 6's load fan-out 5 made the NOR pair slow
+* into this stage and stretched the non-overlap gap to 1.17 ns at slow_cold (plan: 0.3-1 ns);
+* fan-out 8 gave 0.78-0.85 ns at tt (driver bench). Second: wp, wn sized for a 1.2 -> 2.2 V rise
+* in <= 0.3 ns into the switch gates at ss, -20 C, 3.0 V (pMOS ~2.4x nMOS for HV mobility).
+XMIA1P ia na VDDH VDDH sg13_hv_pmos w={max(1.2u, wp/8)} l=0.5u ng=2
+XMIA1N ia na VSS VSS sg13_hv_nmos w={max(0.6u, wn/8)} l=0.6u ng=2
 XMIA2P CTL ia VDDH VDDH sg13_hv_pmos w={wp} l=0.5u ng=8
 XMIA2N CTL ia VSS VSS sg13_hv_nmos w={wn} l=0.6u ng=4
-XMIB1P ib nb VDDH VDDH sg13_hv_pmos w={wp/5} l=0.5u ng=2
-XMIB1N ib nb VSS VSS sg13_hv_nmos w={wn/5} l=0.6u ng=2
+XMIB1P ib nb VDDH VDDH sg13_hv_pmos w={max(1.2u, wp/8)} l=0.5u ng=2
+XMIB1N ib nb VSS VSS sg13_hv_nmos w={max(0.6u, wn/8)} l=0.6u ng=2
 XMIB2P CTLB ib VDDH VDDH sg13_hv_pmos w={wp} l=0.5u ng=8
 XMIB2N CTLB ib VSS VSS sg13_hv_nmos w={wn} l=0.6u ng=4
 .ends ogl_driver

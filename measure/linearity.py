@@ -7,6 +7,11 @@ Endpoint fit: the LSB is (v127 - v0)/127, the line runs through codes 0 and 127.
   INL(B) = (v(B) - v0)/LSB_fit - B
 Figures: dnl_max_lsb = max |DNL|, inl_max_lsb = max |INL|, offset_mv = v0 - ideal(0) (502.34 mV),
 gain_error_lsb = ((v127 - v0) - 127 LSB)/LSB with the ideal LSB (VREFH-VREFL)/128.
+
+Superposition (design review R4): the single-bit weights W(i) = v(2^i) - v(0) predict
+  v_sup(B) = v(0) + sum over the binary bits b(i) of B of b(i) W(i);
+superposition_max_lsb = max |v(B) - v_sup(B)| / LSB (ideal LSB), what a model of per-bit weights
+can't represent (zero at codes 0 and 2^i by construction).
 """
 import os
 
@@ -56,8 +61,30 @@ def linearity(volts):
     return dnl, inl, lsb_fit
 
 
+def superposition(volts):
+    """|v(B) - v_sup(B)| in volts at every code, v_sup from the single-bit weights."""
+    volts = np.asarray(volts, dtype=float)
+    codes = np.arange(len(volts))
+    predicted = np.full(len(volts), volts[0])
+    bit = 0
+    while (1 << bit) < len(volts):
+        predicted += ((codes >> bit) & 1) * (volts[1 << bit] - volts[0])
+        bit += 1
+    return np.abs(volts - predicted)
+
+
+def check_ops(folder):
+    """Every operating point of the sweep converged by itself: no transient fallback was even
+    started (a failed fallback leaves no 'finished' line but a plot of garbage), none failed."""
+    text = check_log(folder)
+    for sign in ("Transient op started", "operating point could not be simulated", "Transient op failed"):
+        if sign in text:
+            raise Fail(f"run.log: '{sign}': an operating point of the sweep did not converge by itself")
+    return text
+
+
 def measure(folder):
-    check_log(folder)
+    check_ops(folder)
     volts = read_codes(os.path.join(folder, "codes.txt"))
     dnl, inl, _ = linearity(volts)
     return [
@@ -65,6 +92,7 @@ def measure(folder):
         ("inl_max_lsb", float(np.max(np.abs(inl)))),
         ("offset_mv", float((volts[0] - ideal(0)) * 1e3)),
         ("gain_error_lsb", float(((volts[-1] - volts[0]) - (NCODES - 1) * LSB) / LSB)),
+        ("superposition_max_lsb", float(np.max(superposition(volts)) / LSB)),
     ]
 
 

@@ -1,6 +1,7 @@
 """The walk 0 -> 127 -> 0 at 2 MHz (benches/ramp.sp): ramp.txt with the columns
 time out g0..g6 v(xdut.xcore.ctl6) v(xdut.xcore.ctlb6) vddl.
 
+The record is read from where VDDL is up (90 % of its final value; the supplies ramp first).
 The code at each sample is decoded from the Gray pins (each against vddl/2); a code's segment
 runs from one pin edge to the next. Its settled value is OUT's mean over the last SETTLED_S of
 the segment.
@@ -26,6 +27,17 @@ GATE_SEARCH_S = 50e-9  # the driver's gates are searched from 10 ns before to 50
 
 CTL = "xdut.xcore.ctl6"
 CTLB = "xdut.xcore.ctlb6"
+POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
+
+
+def powered(data):
+    """The record from the first sample where VDDL reaches POWERED of its final value: while the
+    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
+    vddl = data["vddl"]
+    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
+    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
+        raise Fail("the logic supply VDDL is never up")
+    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def segments(t, code):
@@ -52,6 +64,7 @@ def edge_time(t, pins, vddl, start):
 
 
 def analyse(data):
+    data = powered(data)
     t = data["time"]
     out = data["out"]
     vddl = data["vddl"]
@@ -106,6 +119,9 @@ def analyse(data):
         "bit6_gap_min_ns": float(min(gaps)) * 1e9,
         "bit6_overlap_v": float(np.max(np.minimum(ctl, ctlb))),
         "steps": steps,
+        # (code, settled V, +1 reached walking up / -1 walking down / 0 the first) of each held code
+        "transfer": [(c, v, 0 if k == 0 else int(np.sign(c - held[k - 1][2])))
+                     for k, ((a, b, c), v) in enumerate(zip(held, settled))],
     }
 
 

@@ -1,6 +1,7 @@
 """Settling of one-code steps and of the direct jumps (benches/settling.sp): settling.txt with the
 columns time out g0..g6 vddl.
 
+The record is read from where VDDL is up (90 % of its final value; the supplies ramp first).
 The code at each sample is decoded from the Gray pins (each against vddl/2). A transition runs
 from its pin edge (the vddl/2 crossing) to the next edge. Its settled value is OUT's mean over the
 last SETTLED_S of that span and must lie within 2 LSB of ideal; its start value is the previous
@@ -21,6 +22,17 @@ from oglmeas import LSB, Fail, crossings, check_log, decode_pins, ideal, main, r
 SETTLED_S = 50e-9
 STEPS = [(63, 64), (64, 63), (0, 1), (1, 0), (126, 127), (127, 126)]
 JUMPS = [(0, 127), (127, 0)]
+POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
+
+
+def powered(data):
+    """The record from the first sample where VDDL reaches POWERED of its final value: while the
+    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
+    vddl = data["vddl"]
+    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
+    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
+        raise Fail("the logic supply VDDL is never up")
+    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def spans(t, out, pins, vddl):
@@ -41,6 +53,7 @@ def spans(t, out, pins, vddl):
 
 
 def analyse(data):
+    data = powered(data)
     t, out, vddl = data["time"], data["out"], data["vddl"]
     pins = [data[f"g{bit}"] for bit in range(7)]
     parts = [span for span in spans(t, out, pins, vddl) if span[1] - span[0] > SETTLED_S]

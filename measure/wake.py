@@ -1,6 +1,7 @@
 """Wake from power-down (benches/wake.sp): wake.txt with the columns
 time out pdreq g0..g6 vddl i(vddh) ready.
 
+The record is read from where VDDL is up (90 % of its final value; the supplies ramp first).
 A wake starts at each falling edge of pd_req (its vddl/2 crossing) and runs to the next pin edge
 or the next rise of pd_req, or the end of the run. The held code is decoded from the Gray pins at
 the start. The settled value is OUT's mean over the last SETTLED_S of the wake and must lie within
@@ -12,6 +13,8 @@ settled value, so that the time can't pass by starting inside the band.
   wake_ns: worst of the wakes; wake_127_ns, wake_0_ns: the wakes at codes 127 and 0 (both required).
   wake_0_peak_mv: largest |OUT - settled| during the wake at code 0.
   ready_low_after_wake_ns: least time, over the wakes, from pd_req's edge to ready rising.
+  ready_margin_ns: least time, over the wakes, from OUT's settling to ready rising (negative:
+    ready rose before OUT had settled; the second review's case 3 wants it >= 0).
 """
 import os
 
@@ -22,9 +25,21 @@ from oglmeas import LSB, VREFL, Fail, check_log, crossings, decode_pins, ideal, 
 SETTLED_S = 100e-9
 START_LSB = 10.0
 LIVE_RATIO = 10.0
+POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
+
+
+def powered(data):
+    """The record from the first sample where VDDL reaches POWERED of its final value: while the
+    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
+    vddl = data["vddl"]
+    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
+    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
+        raise Fail("the logic supply VDDL is never up")
+    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def analyse(data):
+    data = powered(data)
     t, out, vddl, pdreq, ivddh = data["time"], data["out"], data["vddl"], data["pdreq"], data["i(vddh)"]
     ready = data["ready"]
     pins = [data[f"g{bit}"] for bit in range(7)]
@@ -63,9 +78,12 @@ def analyse(data):
         if len(up) == 0:
             raise Fail(f"ready never rises after the wake at {tf:.6g} s")
         ready_low = up[0] - tf
-        if held in wakes and wakes[held][0] >= took:
-            continue
-        wakes[held] = (took, peak, ready_low)
+        margin = ready_low - took
+        if held in wakes:
+            took_, peak_, low_, margin_ = wakes[held]
+            wakes[held] = (max(took, took_), max(peak, peak_), min(ready_low, low_), min(margin, margin_))
+        else:
+            wakes[held] = (took, peak, ready_low, margin)
     for need in (127, 0):
         if need not in wakes:
             raise Fail(f"no wake at code {need} in the run (found {sorted(wakes)})")
@@ -75,6 +93,7 @@ def analyse(data):
         "wake_0_ns": wakes[0][0] * 1e9,
         "wake_0_peak_mv": wakes[0][1] * 1e3,
         "ready_low_after_wake_ns": min(w[2] for w in wakes.values()) * 1e9,
+        "ready_margin_ns": min(w[3] for w in wakes.values()) * 1e9,
     }
 
 

@@ -125,3 +125,38 @@ def test_nan_and_garble(tmp_path):
     text = (tmp_path / "codes.txt").read_text().replace("40 ", "40 x", 1)
     (tmp_path / "codes.txt").write_text(text)
     assert fails(run(tmp_path))
+
+
+def test_superposition_zero_for_bit_weights(tmp_path):
+    # unequal bit weights (a gain error per bit) are what per-bit weights represent: zero
+    weights = LSB * np.array([1.1, 1.9, 4.2, 7.7, 16.3, 31.5, 64.4])
+    codes = np.arange(128)
+    volts = 0.5 + sum(((codes >> i) & 1) * w for i, w in enumerate(weights))
+    done = run(write(tmp_path, volts))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["superposition_max_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("code,delta", [(127, 0.4), (127, -0.4), (96, 0.25)])
+def test_superposition_known_answer(code, delta):
+    # an error at one code that is not a single-bit code shows there, at its own size and sign-free
+    volts = ideal()
+    volts[code] += delta * LSB
+    err = linearity.superposition(volts) / LSB
+    assert err[code] == pytest.approx(abs(delta), abs=1e-9)
+    assert np.max(err) == pytest.approx(abs(delta), abs=1e-9)
+
+
+def test_superposition_error_at_bit_code_spreads():
+    # an error on the weight code 64 moves every code above 64 whose other bits are set
+    volts = ideal()
+    volts[64] += 0.3 * LSB
+    err = linearity.superposition(volts) / LSB
+    assert err[64] == pytest.approx(0.0, abs=1e-9)
+    assert err[65] == pytest.approx(0.3, abs=1e-9) and err[127] == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Error: Transient op failed, timestep too small",
+                                  "Error: The operating point could not be simulated successfully."])
+def test_any_fallback_fails(tmp_path, line):
+    assert fails(run(write(tmp_path, ideal(), log=f"ngspice\n{line}\n")))

@@ -26,10 +26,12 @@ def walk():
     return [0, 0] + list(range(1, 128)) + [127] + list(range(126, -1, -1)) + [0]
 
 
-def make(folder, glitches=(), errors=(), gate=(2.0, 3.0, 3.5, 4.5), log="ngspice run\n", drop=None, columns=None):
+def make(folder, glitches=(), errors=(), gate=(2.0, 3.0, 3.5, 4.5), log="ngspice run\n", drop=None, columns=None,
+         rampup=False):
     """glitches: (from, to, mV) planted 200 ns after the edge, signed mV (+ above, - below the window).
     errors: (code, direction, mV) offsets of one settled code (direction +1 up walk, -1 down walk).
-    gate: (fall start, fall end, rise start, rise end) of bit 6's gates in ns after the G6 edge."""
+    gate: (fall start, fall end, rise start, rise end) of bit 6's gates in ns after the G6 edge.
+    rampup: VDDL ramps from 0 over the first 300 ns, and G6 floats at 0.6 VDDL for 200 ns of it."""
     codes = walk()
     edges = [(k + 1) * T for k in range(len(codes) - 1)]
     grid = [np.arange(0, T, 10e-9)]
@@ -82,6 +84,9 @@ def make(folder, glitches=(), errors=(), gate=(2.0, 3.0, 3.5, 4.5), log="ngspice
     data["v(xdut.xcore.ctl6)"] = np.interp(t, ctl_x, ctl_f)
     data["v(xdut.xcore.ctlb6)"] = np.interp(t, ctlb_x, ctlb_f)
     data["v(vddl)"] = np.full_like(t, VDDL)
+    if rampup:
+        data["v(vddl)"] = VDDL * np.clip(t / 300e-9, 0, 1)
+        data["v(g6)"] = np.where(t < 200e-9, 0.6 * data["v(vddl)"], data["v(g6)"])
     names = columns or list(data)
     if drop:
         names = [n for n in names if n != drop]
@@ -117,6 +122,13 @@ def test_clean_walk(tmp_path):
     # gap: rise crosses 0.8 V at 3.5 + 0.8/3.3 ns, fall at 2 + 2.5/3.3 ns
     assert got["bit6_gap_min_ns"] == pytest.approx(1.5 + (0.8 - 2.5) / 3.3, abs=0.01)
     assert got["bit6_overlap_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_ramp_is_left_out(tmp_path):
+    # while VDDL ramps up, G6 floats above half of it: neither a code nor a G6 edge
+    got = good(run(make(tmp_path, rampup=True)))
+    assert got["abs_error_max_lsb"] < 0.001
+    assert got["bit6_gap_min_ns"] == pytest.approx(1.5 + (0.8 - 2.5) / 3.3, abs=0.01)
 
 
 def test_planted_glitch_63_64(tmp_path):
@@ -191,3 +203,41 @@ def test_nan_fails(tmp_path):
     text[500] = " ".join(words)
     (folder / "ramp.txt").write_text("\n".join(text) + "\n")
     assert fails(run(folder))
+
+
+PLOT = os.path.join(ROOT, "measure", "plot_ramp.py")
+
+
+def plot(folder, *extra):
+    return subprocess.run([sys.executable, PLOT, str(folder / "ramp.txt"), str(folder / "ramp.png"), *extra],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_plot_and_table(tmp_path):
+    done = plot(make(tmp_path, errors=[(77, +1, 3.0), (20, -1, -2.0)]), "--table")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "ramp.png").stat().st_size > 1000
+    rows = done.stdout.splitlines()
+    assert len(rows) == 1 + 128
+    table = {int(r.split()[0]): [float(x) for x in r.split()[1:]] for r in rows[1:]}
+    # code 77 walking up: +3 mV; code 20 walking down: -2 mV; code 50: on ideal both ways
+    assert table[77][0] == pytest.approx(ideal(77) * 1e3 + 3.0, abs=0.01)
+    assert table[77][1] == pytest.approx(3.0 / (LSB * 1e3), abs=0.005)
+    assert table[77][3] == pytest.approx(0.0, abs=0.005)
+    assert table[20][3] == pytest.approx(-2.0 / (LSB * 1e3), abs=0.005)
+    assert table[20][1] == pytest.approx(0.0, abs=0.005)
+    assert table[127][0] == table[127][2]
+
+
+def test_plot_without_table_prints_nothing(tmp_path):
+    done = plot(make(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == ""
+
+
+def test_plot_missing_input_fails(tmp_path):
+    (tmp_path / "run.log").write_text("ngspice run\n")
+    done = plot(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+    done = plot(make(tmp_path, log="Transient op finished\n"))
+    assert done.returncode != 0 and not (tmp_path / "ramp.png").exists()

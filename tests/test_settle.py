@@ -22,9 +22,12 @@ def ideal(code):
     return 0.5 + 0.6 * (2 * code + 1) / 256
 
 
-def make(folder, tau=None, slew=(2.0, 2.0), offset=None, log="ngspice run\n", plan=PLAN, drop=None):
+def make(folder, tau=None, slew=(2.0, 2.0), offset=None, log="ngspice run\n", plan=PLAN, drop=None,
+         rampup=False):
     """tau: {(from, to): time constant} (default 50 ns); slew: V/us up, down for the jumps;
-    offset: {code: volts} added to a code's settled value."""
+    offset: {code: volts} added to a code's settled value.
+    rampup: VDDL ramps from 0 over the first 300 ns, G6 floats at 0.6 VDDL for 200 ns of it and OUT
+    is 0 V until 300 ns."""
     tau, offset = tau or {}, offset or {}
     starts = np.cumsum([0] + [d for _, d in plan])
     t = np.unique(np.concatenate([s + np.concatenate((np.arange(0, 600e-9, 0.5e-9), np.arange(600e-9, d, 5e-9)))
@@ -54,6 +57,10 @@ def make(folder, tau=None, slew=(2.0, 2.0), offset=None, log="ngspice run\n", pl
         fp.append(fp[-1])
         data[f"v(g{bit})"] = np.interp(t, xp, fp)
     data["vddl"] = np.full_like(t, VDDL)
+    if rampup:
+        data["vddl"] = VDDL * np.clip(t / 300e-9, 0, 1)
+        data["v(g6)"] = np.where(t < 200e-9, 0.6 * data["vddl"], data["v(g6)"])
+        data["v(out)"] = np.where(t < 300e-9, 0.0, data["v(out)"])
     names = [n for n in data if n != drop]
     np.savetxt(folder / "settling.txt", np.column_stack([data[n] for n in names]), header=" ".join(names),
                comments="", fmt="%.12e")
@@ -105,6 +112,13 @@ def test_worst_jump_and_slew_signs(tmp_path, up, down):
     assert got["slew_up_v_per_us"] == pytest.approx(up, rel=0.01)
     assert got["slew_down_v_per_us"] == pytest.approx(down, rel=0.01)
     assert got["jump_settle_ns"] == pytest.approx((DELAY + 126.5 * LSB / 1e6) * 1e9, abs=1)
+
+
+def test_supply_ramp_is_left_out(tmp_path):
+    # while VDDL ramps up, G6 floats above half of it: a step 64 -> 63 from 0 V would be read there
+    got = good(run(make(tmp_path, rampup=True, tau={(64, 63): 80e-9})))
+    assert got["step_settle_ns"] == pytest.approx((DELAY + 80e-9 * np.log(2)) * 1e9, abs=0.5)
+    assert got["steps_timed"] == 6
 
 
 def test_settled_far_from_ideal_fails(tmp_path):

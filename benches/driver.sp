@@ -1,0 +1,90 @@
+* driver bench: one ogl_driver at bit 6's load, both edges, three supply cases (design review R1
+* and the supply-order finding). Each case has its own supplies, input cell and load:
+*   c  the corner's own supplies {vdd}, {vddl}; both supplies ramp 0 -> full over 1 us
+*   x  the hardest crossing at the corner's process and temperature: VDDH 3.6 V, VDDL 1.08 V
+*      (the weakest level-shifter pull-down against the strongest pMOS), same ramps
+*   h, l  supply order: VDDH ramps up over 0..1 us while VDDL stays at 0 V, then VDDL ramps up
+*      over 4..5 us and down again over 7..8 us with VDDH up; the input cell's source follows
+*      VDDL (h, input high) or stays at 0 V (l, input low)
+* Cases c and x: IN rises at 2.5 us and falls at 4 us (kit cell sg13g2_buf_2 on that case's VDDL
+* through 200 Ohm, as the stepper's output cells drive the pins).
+* Driver: bit 6's (wp 513u, wn 213u, as ogl_core sets it at ws = 1440u).
+* Load: one ogl_dpdt of bit 6's size (w = 1440 um, l = 0.6 um, 120 fingers) on the reference rails
+* (1.1 V and 0.5 V through 5 Ohm), P and Q each into 2R (two 77 um rppd units) to a 0.8 V ladder
+* node; each gate net carries ~40 um of wire (5 fF), as in ogl_core. So CTL and CTLB each drive
+* the two switch gates that bit 6's own driver drives.
+* driver.txt (time; in, ctl, ctlb of cases c and x; ctl, ctlb of cases h and l; VDDL of h) goes to
+* measure/driver.py.
+
+.include ../ip/ogl_driver.sp
+.include ../ip/ogl_dpdt.sp
+
+* ---- case c: the corner's supplies, ramped from 0 so the latches start from a unique point
+VDDHC vddhc 0 PWL(0 0 1u {vdd})
+VDDLC vddlc 0 PWL(0 0 1u {vddl})
+VINC insc 0 PWL(0 0 2.5u 0 2.5002u {vddl} 4u {vddl} 4.0002u 0)
+RINC insc inac 200
+XBINC inc inac vddlc 0 sg13g2_buf_2
+XDRVC vddhc vddlc 0 inc ctlc ctlbc ogl_driver wp=513u wn=213u
+XCWCC ctlc 0 cparasitic c=5f
+XCWBC ctlbc 0 cparasitic c=5f
+XSWC vrefl vrefh ctlc ctlbc pc qc 0 ogl_dpdt w=1440u l=0.6u ng=120
+XRPC1 pc pc1 0 rppd w=2u l=77u
+XRPC2 pc1 nlad 0 rppd w=2u l=77u
+XRQC1 qc qc1 0 rppd w=2u l=77u
+XRQC2 qc1 nlad 0 rppd w=2u l=77u
+
+* ---- case x: VDDH 3.6 V against VDDL 1.08 V
+VDDHX vddhx 0 PWL(0 0 1u 3.6)
+VDDLX vddlx 0 PWL(0 0 1u 1.08)
+VINX insx 0 PWL(0 0 2.5u 0 2.5002u 1.08 4u 1.08 4.0002u 0)
+RINX insx inax 200
+XBINX inx inax vddlx 0 sg13g2_buf_2
+XDRVX vddhx vddlx 0 inx ctlx ctlbx ogl_driver wp=513u wn=213u
+XCWCX ctlx 0 cparasitic c=5f
+XCWBX ctlbx 0 cparasitic c=5f
+XSWX vrefl vrefh ctlx ctlbx px qx 0 ogl_dpdt w=1440u l=0.6u ng=120
+XRPX1 px px1 0 rppd w=2u l=77u
+XRPX2 px1 nlad 0 rppd w=2u l=77u
+XRQX1 qx qx1 0 rppd w=2u l=77u
+XRQX2 qx1 nlad 0 rppd w=2u l=77u
+
+* ---- cases h and l: VDDH first, VDDL later (and down again)
+VDDHO vddho 0 PWL(0 0 1u {vdd})
+VDDLO vddlo 0 PWL(0 0 4u 0 5u {vddl} 7u {vddl} 8u 0)
+EINH insh 0 vddlo 0 1
+RINH insh inah 200
+XBINH inh inah vddlo 0 sg13g2_buf_2
+XDRVH vddho vddlo 0 inh ctlh ctlbh ogl_driver wp=513u wn=213u
+XCWCH ctlh 0 cparasitic c=5f
+XCWBH ctlbh 0 cparasitic c=5f
+XSWH vrefl vrefh ctlh ctlbh ph qh 0 ogl_dpdt w=1440u l=0.6u ng=120
+XRPH ph nlad 0 rppd w=2u l=154u
+XRQH qh nlad 0 rppd w=2u l=154u
+VINL insl 0 0
+RINL insl inal 200
+XBINL inl inal vddlo 0 sg13g2_buf_2
+XDRVL vddho vddlo 0 inl ctll ctlbl ogl_driver wp=513u wn=213u
+XCWCL ctll 0 cparasitic c=5f
+XCWBL ctlbl 0 cparasitic c=5f
+XSWL vrefl vrefh ctll ctlbl pl ql 0 ogl_dpdt w=1440u l=0.6u ng=120
+XRPL pl nlad 0 rppd w=2u l=154u
+XRQL ql nlad 0 rppd w=2u l=154u
+
+* ---- references through 5 Ohm each, the ladder node the legs return to
+VRH vrh_src 0 1.1
+RRH vrh_src vrefh 5
+VRL vrl_src 0 0.5
+RRL vrl_src vrefl 5
+VLAD nlad 0 0.8
+
+.control
+set num_threads=1
+save time v(inc) v(ctlc) v(ctlbc) v(inx) v(ctlx) v(ctlbx) v(ctlh) v(ctlbh) v(ctll) v(ctlbl) v(vddlo)
+tran 0.5n 9u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata driver.txt v(inc) v(ctlc) v(ctlbc) v(inx) v(ctlx) v(ctlbx) v(ctlh) v(ctlbh) v(ctll) v(ctlbl) v(vddlo)
+.endc
+.end
