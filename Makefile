@@ -51,7 +51,7 @@ test: venv rtl stepper-cells
 # Main job: the whole circuit's ramp at typical (schematic), its transfer printed and plotted
 ramp: venv rtl
 	$(SIM) ramp --corner tt --samples 0
-	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png
+	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png --table
 
 # The unit-resistance study (design review R2-R4) at typical, about 15 minutes; its table is
 # recorded in docs/ru-study.md

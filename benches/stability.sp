@@ -10,6 +10,8 @@
 *   T = (Tv Ti - 1)/(Tv + Ti + 2), the loop's return ratio (closed loop = A/(1 + T)),
 *   written with Tv and Ti multiplied out so no division by the near-zero gate current iy.
 * Written to stability.txt (frequency, real and imaginary part of T) for measure/stability.py.
+* The operating point also gives the buffer's output offset in unity gain (VPR is 0 V at DC, so
+* INN = OUT): OUT - INP in mV, written to offset.txt; with mismatch samples it is the random offset.
 .include inc/supplies.inc
 .include inc/load.inc
 
@@ -52,6 +54,8 @@ IPR 0 out dc 0 ac 0
 set num_threads=1
 op
 print v(out) v(inp) v(pb)
+let offset_mv = 1000*(v(out) - v(inp))
+echo "offset_mv $&offset_mv" > offset.txt
 ac dec 40 1 1g
 alter vpr acmag=0
 alter ipr acmag=1

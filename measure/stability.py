@@ -10,9 +10,12 @@ Figures:
   dc_gain_db  |T| at the lowest frequency of the sweep, in dB
   gm_db       gain margin, -|T| in dB where arg T first reaches -180 degrees above the unity-gain
               frequency (printed only when the sweep reaches that phase)
+  offset_mv   the buffer's output offset in unity gain at the operating point, OUT - INP in mV, from
+              offset.txt (one line "offset_mv value"); with mismatch samples, the random offset
 
-Fails with no figure when the log shows a transient operating point, when the table is missing,
-short or garbled, when the loop never rises above or never falls below 0 dB inside the sweep, or
+Fails with no figure when the log shows a transient operating point, when the table or offset.txt
+is missing, short or garbled (offset.txt: not exactly one line "offset_mv" and a finite number, or
+more than OFFSET_MAX_MV in size, which is no working buffer), when the loop never rises above or never falls below 0 dB inside the sweep, or
 when T is not near 0 degrees at the lowest frequency (a positive-feedback or mis-signed loop).
 """
 import os
@@ -23,6 +26,7 @@ from oglmeas import Fail, check_log, main, read_table
 
 MIN_ROWS = 20
 DC_PHASE_TOL_DEG = 30.0
+OFFSET_MAX_MV = 100.0
 
 
 def _interp_log(f, y, i, level, key):
@@ -67,11 +71,29 @@ def loop_figures(f, t):
     return out
 
 
+def read_offset(path):
+    """The offset in mV from offset.txt: exactly one line, "offset_mv" and a finite number."""
+    if not os.path.isfile(path):
+        raise Fail(f"{path} is missing")
+    with open(path, errors="replace") as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "offset_mv":
+        raise Fail(f"{path}: expected one line 'offset_mv value', got {lines!r}")
+    try:
+        value = float(lines[0][1])
+    except ValueError:
+        raise Fail(f"{path}: '{lines[0][1]}' is not a number") from None
+    if not np.isfinite(value) or abs(value) > OFFSET_MAX_MV:
+        raise Fail(f"{path}: offset {value} mV is not a finite value within {OFFSET_MAX_MV} mV")
+    return value
+
+
 def measure(folder):
     check_log(folder)
     table = read_table(os.path.join(folder, "stability.txt"), [("frequency", "freq"), "t_re", "t_im"],
                        min_rows=MIN_ROWS)
-    return loop_figures(table["frequency"], table["t_re"] + 1j * table["t_im"])
+    offset = read_offset(os.path.join(folder, "offset.txt"))
+    return loop_figures(table["frequency"], table["t_re"] + 1j * table["t_im"]) + [("offset_mv", offset)]
 
 
 if __name__ == "__main__":
