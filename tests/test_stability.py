@@ -1,5 +1,6 @@
 """Tests of measure/stability.py: loops with known margins (tests/cases/stability/, typed out by
-its make_cases.py), the worst of several crossings in both orders, and inputs that must fail."""
+its make_cases.py), the worst of several crossings in both orders, the offset line, and inputs that
+must fail."""
 import os
 import shutil
 import subprocess
@@ -22,7 +23,10 @@ def figures(out):
     return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
 
 
-def make(tmp_path, case=None, text=None, log="ngspice run\nNo. of Data Rows : 361\n"):
+def make(tmp_path, case=None, text=None, log="ngspice run\nNo. of Data Rows : 361\n",
+         offset="offset_mv -1.83457\n"):
+    if offset is not None:
+        (tmp_path / "offset.txt").write_text(offset)
     if case is not None:
         shutil.copy(os.path.join(CASES, case), tmp_path / "stability.txt")
     elif text is not None:
@@ -128,4 +132,24 @@ def test_garbled_table_fails(tmp_path, edit):
     elif edit == "descending":
         rows = [rows[0]] + rows[:0:-1]
     r = run(make(tmp_path, text="\n".join(rows) + "\n"))
+    assert r.returncode != 0 and r.stdout == ""
+
+
+@pytest.mark.parametrize("value", [-1.83457, 2.5])
+def test_offset_known_answer_and_sign(tmp_path, value):
+    r = run(make(tmp_path, "two_pole_pm76.txt", offset=f"offset_mv {value}\n"))
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["offset_mv"] == pytest.approx(value, abs=1e-6)
+
+
+def test_missing_offset_fails(tmp_path):
+    r = run(make(tmp_path, "two_pole_pm76.txt", offset=None))
+    assert r.returncode != 0 and r.stdout == ""
+
+
+@pytest.mark.parametrize("text", ["", "offset_mv\n", "offset_mv x1.2\n", "offset_mv nan\n",
+                                  "offset_uv -1.8\n", "offset_mv -1.8 0.2\n",
+                                  "offset_mv -1.8\noffset_mv 2.0\n", "offset_mv 250\n"])
+def test_garbled_offset_fails(tmp_path, text):
+    r = run(make(tmp_path, "two_pole_pm76.txt", offset=text))
     assert r.returncode != 0 and r.stdout == ""

@@ -100,3 +100,38 @@ Seen in the driver bench after the switches of bit 6 grew to 1440 um (driver wp 
 fixed fan-out 5 (wp/5 = 103 um), which the NOR pair's 12 um stack charges slowly. Fix: fan-out 8
 (floored so the bias's small PD shifter keeps its sizes): gap 0.78-0.98 ns at the three corners,
 turn-on edge 0.08-0.11 ns.
+
+## Buffer: random offset sigma 5.4 mV with a degenerated pair on a copied mirror
+
+Seen in the linearity bench's mismatch run at tt (20 samples, whole top, schematic): output offset
+sigma 5.4 mV (offset_stretch at -17.9/+14.5 mV against +-12 mV; plan sigma <= 3 mV). Cause: the
+nMOS mirror load was a copy of the output unit (12/4 um, gm/I ~ 9), and against the degenerated
+pair's gm1eff (~13 uS) its Vt mismatch referred to the input x3.6 (~5 mV sigma); the 2/80 um rhigh
+degeneration (I*RS 0.3 V) added ~1.7 mV. Fix (ogl_buffer): a separate long mirror 10/10 um
+(gm/I ~ 6), RS 6/190 um, pair 20/4 um; a rhigh RD in the mirror diode's drain so both mirror halves
+see the same Vds (without it the long mirror's higher Vgs gave -4 mV systematic at fast_hot); the
+wake tie moved from D1 to a replica output unit cut off once LIVE. A first cut with a 40/2 um pair
+put M1 in triode at code 0 at fast_hot (-15 mV, 70 dB): the pair was narrowed for more Vsg.
+Stability bench, 20 samples: sigma 1.8 mV tt, 1.7 slow_cold, 2.5 fast_hot (scratch runs of the
+same deck at the other corners).
+
+## Buffer: wake replica switched off at LIVE delayed the bias's start-up
+
+Seen in the startup bench (schematic) with the first wake replica (a full bias unit into a full
+output unit, cut off by a pMOS switch once LIVE): start_ns 976 ns at tt and 1453 ns at slow_cold
+(was 535/676 ns; row 1500 ns), equal to the LIVE delay. Cause: the switch's edge stepped the replica
+unit's drain and kicked PB, moving the bias's reference current past 2 % at LIVE. Fix: a quarter
+unit into a quarter output unit, always on (~1.3 uA at tt), no switch.
+Not yet fixed: with the quarter replica the code-0 wake's peak rose to 121/208/118 mV (tt/slow_cold/
+fast_hot, startup bench, schematic; was 9/7/15 mV). Its cause is not yet found.
+
+## Buffer: code-0 wake jumped 120-210 mV with a quarter-size replica
+
+Seen in the startup bench's case 3 (PD released with the input at code 0's level), schematic, all
+three corners, after the mirror became its own long device and the wake tie moved from D1 to a
+replica of the output unit: wake0_peak_mv 121 / 208 / 118 mV at tt / slow_cold / fast_hot (it was
+6 / 5 / 14). Cause: the replica was a quarter unit (~1.3 uA at tt); it had to charge N1, the seven
+output gates and Cc (~2.7 pF), to ~0.9 V before LIVE let go, which takes ~2 us. Fix: a full bias
+unit into a full output unit, always on (~5 uA): wake0_peak_mv 8.5 / 6.3 / 14.4 mV, start-up
+575 / 734 / 462 ns (startup bench, `signoff sim ... startup --samples 0`, schematic). The buffer
+now draws 52 uA at tt, 2 uA over the plan's 50 uA.
