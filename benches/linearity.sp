@@ -80,7 +80,14 @@ while b < 128
   end
   set opp = $curplot
   setplot $acc
+  * a failed op still makes a plot, without v(out): the copy below then fails and leaves the
+  * marker, and the run ends at once with no codes.txt (it does not go on to the next code)
+  let vouts[b] = -1
   let vouts[b] = {$opp}.v(out)
+  if vouts[b] < 0
+    echo "error: operating point failed at code $&b"
+    quit 1
+  end
   destroy $opp
   let b = b + 1
 end

@@ -33,3 +33,22 @@ Handled in the stepper: ``ready`` now means "output settled". It is a registered
 once by ``pd``, and rises one clock after a walked step reaches target, four clocks (2 us) after a
 direct load, and five clocks after the synchronised power-down release (at least 3 us after ``pd``
 falls). The directed cases check each delay against the time of the code change or of ``pd``'s fall.
+
+2. Wake was timed only at code 127, hiding an output jump at low codes
+----------------------------------------------------------------------
+
+The plan timed wake only at code 127, at least 10 LSB from the 500 mV power-down clamp. After reset
+the code is 0, whose target (502 mV) lies 2 mV above the clamp, so a wake there is within the band
+from the start and its timing can't fail, while the output stage, released with its nMOS gate near
+0 V, lets the pMOS load charge the 5 pF before the gate catches up: a first run of the buffer's
+power-down showed a 270 mV jump at typical.
+
+Handled in the buffer (``ip/ogl_buffer.sp``): until a fixed RC time after PD falls (longer than the
+bias's start-up at every corner) the output stays clamped and the second stage's gate is tied to a
+replica of the output unit, so the stage comes up balanced and is released at its working point.
+The wake bench now runs a wake at the held code 0 after reset as well as at 127 (after a power-down
+released just after a clock edge), times each to the last entry into the 0.5 LSB band, and replaces
+the 10 LSB rule at code 0 by a check that the bias is live; it prints the code-0 wake's largest
+departure. Rows ``wake`` (the worse of the two) and ``wake_code0`` of the project's configuration
+hold them; the startup bench's case 3 (PD release at a code-0 input) shows the same departure on
+bias and buffer alone.

@@ -42,7 +42,32 @@ The table is filled in from the sign-off run named in its last column; every fig
 schematic (transistors with junction areas and estimated wire loads; the core is not drawn yet) and
 none from the model, which is not written yet. Worst over the three corners unless the row names one.
 
-RESULTS-TABLE
+Sign-off run: `signoff run` on both configurations at commit 23bc796 (schematic; the core is not
+drawn yet). Mismatch: 20 seeded samples at each corner where the row asks for them.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_tt: settled error over the walk 0 -> 127 -> 0 | <= 1 LSB | 0.054 LSB | tt | met |
+| function: the same at every corner | <= 2 LSB | 0.104 LSB | fast_hot | met |
+| step_glitch: one-code step beyond its end values | <= 2.3 mV | 1.91 mV | fast_hot (tt 0.39) | met |
+| step_glitch_stretch | <= 1.2 mV | 1.91 mV | fast_hot | missed (stretch), pending |
+| dnl, endpoint fit | <= 0.5 LSB | 0.183 LSB | fast_hot, 56 of 60 runs | pending: 4 fast_hot samples do not converge |
+| inl, endpoint fit | <= 1 LSB | 0.121 LSB | fast_hot, 56 of 60 runs | pending, as dnl |
+| offset_stretch, 3 sigma | +-12 mV | tt -0.52 +- 6.4 mV | tt | not judged (stretch): fast_hot incomplete |
+| settle_step | <= 300 ns | 146 ns | slow_cold | met |
+| settle_jump | <= 2000 ns | 678 ns | slow_cold | met |
+| wake (worse of codes 127 and 0) | <= 3000 ns | 2232 ns | slow_cold | met |
+| startup | <= 1500 ns | 734 ns | slow_cold | met |
+| phase_margin, 3.0 / 3.3 / 3.6 V | >= 55 deg | 65.3 deg | fast_hot, 3.0 V | met |
+| power (VDDH, VDDL, VREFH; stepper as kit cells) | <= 700 uW | 272 uW | tt | met |
+| core_dnl (ogl_core alone) | <= 0.5 LSB | 0.165 LSB | fast_hot | met on the schematic; pending until drawn |
+| model_agreement, logic_*, flow_* | | | | pending: not built yet |
+
+The project's own rows (review findings and the second review's cases), same run: bit 6's gates
+both high at most 0.065 V (limit 0.8 V), non-overlap gap 0.78-0.98 ns (0.3-1 ns), turn-on edge
+0.11 ns (0.3 ns), supply order 0.066 V (0.8 V), switch budget/Ron at least 1.81 (1), wake at code
+0 1594 ns (3000 ns), ready at least 1249 ns after OUT settled (>= 0), the stepper's 24 directed
+cases with no failure.
 
 Rows not met yet, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending; CI prints that list.

@@ -19,8 +19,8 @@ mirror load 10/10 um (its own long device, gm/I ~ 6, for a low random offset) wi
 (1/22 um) in the diode's drain so both mirror halves see the same Vds; output stage 7 units of
 12/4 um (M6) against 7 pMOS bias units (M7); Cc 1.0 pF cap_cmim with a nulling resistor in rhigh
 (1/10 um). INN is a port: the top closes OUT to INN. Power-down: PB at VDDH turns the tail and M7
-off, OUT is clamped to VREFL, and until LIVE the clamp stays on and N1 is tied to R6, a quarter-size
-replica of the output unit fed by a quarter bias unit (always on), so that the output stage comes up
+off, OUT is clamped to VREFL, and until LIVE the clamp stays on and N1 is tied to R6, a full-size
+replica of the output unit fed by one bias unit (always on, ~5 uA at tt), so that the output stage comes up
 balanced; LIVE comes from a fixed RC on PDH (rhigh 0.5/300 um, 1 pF), 0.55/0.95/1.42 us after PD's
 release at fast_hot/tt/slow_cold, after the bias has settled.
 
@@ -30,12 +30,15 @@ Startup bench (benches/startup.sp, measure/startup.py; `signoff sim ... startup`
 
 | corner | start_ns | fast ramp | slow ramp | PD release | wake0_peak_mv | wake0_settle_ns | bias_ua | buffer_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 546 | 231 | 0 | 546 | 120.9 | 1219 | 11.6 | 48.5 |
-| slow_cold | 696 | 444 | 0 | 696 | 207.6 | 1906 | 6.2 | 24.3 |
-| fast_hot | 441 | 77 | 0 | 441 | 117.6 | 680 | 35.8 | 160.8 |
+| tt | 575 | 257 | 0 | 575 | 8.5 | 1131 | 11.6 | 52.3 |
+| slow_cold | 734 | 476 | 0 | 734 | 6.3 | 1667 | 6.2 | 26.3 |
+| fast_hot | 462 | 101 | 0 | 462 | 14.4 | 654 | 35.8 | 173.6 |
 
-Open: wake0_peak_mv regressed from 6-14 mV with the quarter replica (see the failure notes); with
-a full replica unit switched off at LIVE it was 9.5/7.4/14.5 mV but start_ns was 976/1453/463 ns.
+The table is from `signoff sim signoff/olegrayladder.toml startup --samples 0` with the full-size
+replica (commit 23bc796). A quarter-size replica (tried first, to keep the buffer under 50 uA) gave
+wake0_peak_mv 121/208/118 mV, and a full replica switched off at LIVE gave 9.5/7.4/14.5 mV but
+start_ns 976/1453/463 ns (the failure notes). The buffer now draws 52.3 uA at tt, 2.3 uA over the
+plan's 50 uA; the power row (700 uW) is met at 272 uW.
 
 start_ns is the worst case, from the supply reaching its final value or PD's falling edge to the
 reference-branch current within 2 % of its final; every case's final current is at least 90 % of a

@@ -135,3 +135,16 @@ output gates and Cc (~2.7 pF), to ~0.9 V before LIVE let go, which takes ~2 us. 
 unit into a full output unit, always on (~5 uA): wake0_peak_mv 8.5 / 6.3 / 14.4 mV, start-up
 575 / 734 / 462 ns (startup bench, `signoff sim ... startup --samples 0`, schematic). The buffer
 now draws 52 uA at tt, 2 uA over the plan's 50 uA.
+
+## Linearity: operating points at fast_hot that converge only by the transient fallback
+
+Seen in the sign-off run at commit 23bc796 (linearity bench, schematic, 20 seeded mismatch samples
+at each corner): at fast_hot, samples 3, 5, 12 and 20 reached code 0 but failed the operating
+point of some later codes (from code 1 in sample 3: gmin and source stepping fail, then ngspice's
+transient operating point stops with "timestep too small"); each run went on code by code and was
+cut off after 30 minutes. tt and slow_cold converged in every sample, as did the other 16 fast_hot
+samples. A copy of the deck with nodesets moved toward fast_hot's own operating point converged no
+better and more slowly, ngspice's iteration limit raised to 1000 did not help, and a shunt of 1 TOhm on every node only moved sample 3's first failure from code 1 to code 2 (scratch runs, not kept). Cause: not found
+yet. Fix so far: the bench now stops at the first failed operating point (no codes.txt, no value)
+instead of running on; the rows dnl and inl (and the stretch offset row) stay on the pending list
+with the figures of the runs that converged.
