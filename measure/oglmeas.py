@@ -130,6 +130,19 @@ def crossings(t, v, level, direction=0):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
+
+
+def powered(data):
+    """The record from the first sample where VDDL reaches POWERED of its final value: while the
+    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
+    vddl = data["vddl"]
+    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
+    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
+        raise Fail("the logic supply VDDL is never up")
+    return {name: column[up[0]:] for name, column in data.items()}
+
+
 def window_mean(t, v, start, stop):
     """Time-weighted mean of v over [start, stop] (trapezoids on the simulator's own steps)."""
     t = np.asarray(t, dtype=float)

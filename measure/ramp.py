@@ -18,7 +18,7 @@ import os
 
 import numpy as np
 
-from oglmeas import LSB, NCODES, Fail, check_log, crossings, decode_pins, ideal, main, read_table, window_mean
+from oglmeas import LSB, NCODES, Fail, check_log, crossings, decode_pins, ideal, main, read_table, window_mean, powered
 
 SETTLED_S = 20e-9     # averaging window at a segment's end
 MIN_SEGMENT_S = 100e-9  # shorter segments are edges in passing, not codes that were held
@@ -27,17 +27,6 @@ GATE_SEARCH_S = 50e-9  # the driver's gates are searched from 10 ns before to 50
 
 CTL = "xdut.xcore.ctl6"
 CTLB = "xdut.xcore.ctlb6"
-POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
-
-
-def powered(data):
-    """The record from the first sample where VDDL reaches POWERED of its final value: while the
-    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
-    vddl = data["vddl"]
-    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
-    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
-        raise Fail("the logic supply VDDL is never up")
-    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def segments(t, code):

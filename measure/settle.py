@@ -17,22 +17,11 @@ import sys
 
 import numpy as np
 
-from oglmeas import LSB, Fail, crossings, check_log, decode_pins, ideal, main, read_table, settle_time, window_mean
+from oglmeas import LSB, Fail, crossings, check_log, decode_pins, ideal, main, read_table, settle_time, window_mean, powered
 
 SETTLED_S = 50e-9
 STEPS = [(63, 64), (64, 63), (0, 1), (1, 0), (126, 127), (127, 126)]
 JUMPS = [(0, 127), (127, 0)]
-POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
-
-
-def powered(data):
-    """The record from the first sample where VDDL reaches POWERED of its final value: while the
-    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
-    vddl = data["vddl"]
-    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
-    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
-        raise Fail("the logic supply VDDL is never up")
-    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def spans(t, out, pins, vddl):

@@ -20,22 +20,11 @@ import os
 
 import numpy as np
 
-from oglmeas import LSB, VREFL, Fail, check_log, crossings, decode_pins, ideal, main, read_table, settle_time, window_mean
+from oglmeas import LSB, VREFL, Fail, check_log, crossings, decode_pins, ideal, main, read_table, settle_time, window_mean, powered
 
 SETTLED_S = 100e-9
 START_LSB = 10.0
 LIVE_RATIO = 10.0
-POWERED = 0.9  # the logic supply is up once VDDL reaches 90 % of its final value
-
-
-def powered(data):
-    """The record from the first sample where VDDL reaches POWERED of its final value: while the
-    supplies ramp up, the kit cells' outputs float and the pins decode to no code that was set."""
-    vddl = data["vddl"]
-    up = np.nonzero(vddl >= POWERED * vddl[-1])[0]
-    if vddl[-1] <= 0 or len(up) == 0 or len(vddl) - up[0] < 2:
-        raise Fail("the logic supply VDDL is never up")
-    return {name: column[up[0]:] for name, column in data.items()}
 
 
 def analyse(data):
