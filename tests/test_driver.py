@@ -3,14 +3,20 @@ supply-order overlap), worst picked in both orders, a negative gap, and missing 
 which must fail with no figures."""
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, fails, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "driver.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 CASE = os.path.join(ROOT, "tests", "cases", "driver", "gap_0p5ns.txt")
 NAMES = ["time", "v(inc)", "v(ctlc)", "v(ctlbc)", "v(inx)", "v(ctlx)", "v(ctlbx)",
          "v(ctlh)", "v(ctlbh)", "v(ctll)", "v(ctlbl)", "v(vddlo)"]
@@ -62,19 +68,6 @@ def write(folder, c=None, x=None, h=None, l=None, log="ngspice run\n", drop=None
     if log is not None:
         (folder / "run.log").write_text(log)
     return folder
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
-
-
-def fails(done):
-    return done.returncode != 0 and done.stdout.strip() == ""
 
 
 def test_known_answer_from_case(tmp_path):

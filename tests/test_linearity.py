@@ -2,32 +2,30 @@
 orders), and missing or garbled input, which must fail with no figures."""
 import os
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 import pytest
+
+from measuring import figures, fails, run_script
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import linearity  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "measure", "linearity.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 CASE = os.path.join(ROOT, "tests", "cases", "linearity", "dnl_plus_0p3_at_64.txt")
 LSB = 0.6 / 128
 
 
 def ideal():
     return 0.5 + 0.6 * (2 * np.arange(128) + 1) / 256
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
 
 
 def write(folder, volts, log="ngspice run\n"):
@@ -84,10 +82,6 @@ def test_offset_sign(tmp_path):
     assert got["offset_mv"] == pytest.approx(4.0, abs=1e-4)
     done = run(write(tmp_path, ideal() - 0.004))
     assert figures(done.stdout)["offset_mv"] == pytest.approx(-4.0, abs=1e-4)
-
-
-def fails(done):
-    return done.returncode != 0 and done.stdout.strip() == ""
 
 
 def test_missing_file(tmp_path):

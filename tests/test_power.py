@@ -1,23 +1,20 @@
 """Tests of measure/power.py: a known answer, and missing or garbled input that must fail."""
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
+from measuring import figures, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "power.py")
-GOOD = os.path.join(ROOT, "tests", "cases", "power", "good.txt")
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    return run_script(SCRIPT, folder)
 
 
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
+GOOD = os.path.join(ROOT, "tests", "cases", "power", "good.txt")
 
 
 def make(tmp_path, text=None, log="ngspice run\n"):

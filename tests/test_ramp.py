@@ -8,8 +8,16 @@ import sys
 import numpy as np
 import pytest
 
+from measuring import figures, good, fails, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "ramp.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 LSB = 0.6 / 128
 T = 500e-9       # one code per clock
 VDDL = 1.2
@@ -95,24 +103,6 @@ def make(folder, glitches=(), errors=(), gate=(2.0, 3.0, 3.5, 4.5), log="ngspice
     if log is not None:
         (folder / "run.log").write_text(log)
     return folder
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
-
-
-def good(done):
-    assert done.returncode == 0, done.stderr
-    return figures(done.stdout)
-
-
-def fails(done):
-    return done.returncode != 0 and done.stdout.strip() == ""
 
 
 def test_clean_walk(tmp_path):

@@ -1,14 +1,20 @@
 """Tests of measure/ru_study.py: a known DNL planted in one unit's file shows under that unit only,
 and a missing or garbled unit file fails with no figures."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "ru_study.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 LSB = 0.6 / 128
 
 
@@ -22,15 +28,6 @@ def write(folder, volts_by_unit, log="ngspice run\n"):
     if log is not None:
         (folder / "run.log").write_text(log)
     return folder
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
 
 
 @pytest.mark.parametrize("unit", ["5k", "10k", "20k"])

@@ -2,14 +2,20 @@
 (exponential steps after a delay, slew-limited jumps), the worst picked in both orders, the 0.9 LSB
 and 2 LSB rules, and missing or garbled input, which must fail with no figures."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, good, fails, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "settle.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 LSB = 0.6 / 128
 VDDL = 1.2
 DELAY = 20e-9
@@ -67,24 +73,6 @@ def make(folder, tau=None, slew=(2.0, 2.0), offset=None, log="ngspice run\n", pl
     if log is not None:
         (folder / "run.log").write_text(log)
     return folder
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
-
-
-def good(done):
-    assert done.returncode == 0, done.stderr
-    return figures(done.stdout)
-
-
-def fails(done):
-    return done.returncode != 0 and done.stdout.strip() == ""
 
 
 def test_known_times(tmp_path):

@@ -3,24 +3,21 @@ its make_cases.py), the worst of several crossings in both orders, the offset li
 must fail."""
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "stability.py")
-CASES = os.path.join(ROOT, "tests", "cases", "stability")
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    return run_script(SCRIPT, folder)
 
 
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
+CASES = os.path.join(ROOT, "tests", "cases", "stability")
 
 
 def make(tmp_path, case=None, text=None, log="ngspice run\nNo. of Data Rows : 361\n",

@@ -3,27 +3,24 @@ current rises 1.2-1.7 us, its supply final at 1.199 us; case 3's rises 5.002-5.8
 through 0.6 V at 5.001 us; case 3's OUT peaks 7.66 mV above its final 502.34 mV), the worst in
 both orders, a bias that never starts, and inputs that must fail."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "startup.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 GOOD = os.path.join(ROOT, "tests", "cases", "startup", "good.txt")
 HEADER = open(GOOD).readline()
 NAMES = HEADER.split()
 DATA = np.loadtxt(GOOD, skiprows=1)
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
 
 
 def write(tmp_path, data=None, header=HEADER, log="ngspice run\nNo. of Data Rows : 16\n", text=None):

@@ -3,14 +3,20 @@ code 0 after reset (OUT from the clamp at VREFL, with a planted bump) and a wake
 a direct load (a delay for the bias, then a slew), with known times; the worst picked in both orders;
 the live-bias, 10 LSB and 2 LSB rules; ready's margin and its sign; missing or garbled input fails."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from measuring import figures, good, fails, run_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "wake.py")
+
+
+def run(folder):
+    return run_script(SCRIPT, folder)
+
+
 LSB = 0.6 / 128
 TOL = 0.5 * LSB
 VDDL = 1.2
@@ -83,24 +89,6 @@ def bump_time(amp, at, sigma):
 
 def slew_time(delay, slew):
     return delay + (ideal(127) - TOL - VREFL) / (slew * 1e6)
-
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(out):
-    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
-
-
-def good(done):
-    assert done.returncode == 0, done.stderr
-    return figures(done.stdout)
-
-
-def fails(done):
-    return done.returncode != 0 and done.stdout.strip() == ""
 
 
 def test_known_answers(tmp_path):
