@@ -54,7 +54,7 @@ ramp: venv rtl
 	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png --table
 
 # The unit-resistance study (design review R2-R4) at typical, about 15 minutes; its table is
-# recorded in docs/ru-study.md
+# recorded in doc/ru-study.md
 ru-study: venv
 	signoff sim benches/studies.toml ru_study --corner tt --samples 0
 

@@ -90,7 +90,7 @@ means that everything that failed is on the pending list; the design is not sign
 Both set up what they need on a fresh machine with the tools above (a Python venv in build/ from
 requirements.txt). `make signoff` runs both configurations whole, as CI does (.ci/run);
 `make stepper-cases` runs the stepper's directed wake and ready cases in Icarus; `make ru-study`
-reruns the unit-resistance study (docs/ru-study.md).
+reruns the unit-resistance study (doc/ru-study.md).
 
 ## Architecture: where the design left the plan
 
@@ -99,15 +99,15 @@ The plan's blocks and ports stand. Simulation moved these choices:
 - Switches: L = 0.6 um, not the HV minimum 0.45 um, since the VREFL-side switch sees VGS up to
   3.1 V and the process specification rates 3.3 V only from 0.6 um. Widths are set by the
   superposition budget, not by DNL: bits 6 and 5 at 1440 um, bit 4 480 um, then halving (the plan's
-  R/1500 gave 0.245 LSB superposition; docs/core.md).
-- Unit resistance 10 kOhm, chosen by the measured study at 5, 10 and 20 kOhm (docs/ru-study.md).
+  R/1500 gave 0.245 LSB superposition; doc/core.md).
+- Unit resistance 10 kOhm, chosen by the measured study at 5, 10 and 20 kOhm (doc/ru-study.md).
 - ready means "output settled": a registered flop, cleared at once by pd, rising one clock after a
   walked step, four after a direct load and five after the synchronised wake release; pd itself
   sets the wake hold asynchronously, so a pd_req pulse shorter than a clock and the end of reset
   both start it (doc/design_review.rst).
 - Buffer wake: the output clamp and a tie of the second stage's gate to the mirror diode are held
   for a fixed RC time after PD falls, so a wake at code 0 (2 mV above the clamp) does not jump
-  (docs/buffer.md).
+  (doc/buffer.md).
 - Benches with the whole circuit ramp both supplies from 0 over 1 us: at full supply the DC point of
   a circuit of latches has no unique solution, and ngspice's transient fallback leaves them
   metastable. The DC sweeps start each code's operating point from nodesets on each latch's side.
@@ -117,5 +117,5 @@ The plan's blocks and ports stand. Simulation moved these choices:
 ip/ circuits (hand-written SPICE); rtl/ stepper and the writer of its synthesised cells; tb/
 stepper cases; benches/ ngspice decks (benches/inc/ shared supplies, pins and loads);
 measure/ measurements (Python, numpy and scipy), tests/ their tests (tests/cases/ inputs);
-signoff/ configurations, the locked limits' copy and the pending list; docs/ design notes, the
+signoff/ configurations, the locked limits' copy and the pending list; doc/ design notes, the
 review table and design failures; doc/ the second review's cases.

@@ -9,7 +9,7 @@ unless said, and from the sign-off run recorded in the README's results table.
 | finding | what shows it | figure (run) | status |
 |---|---|---|---|
 | R1 DPDT overlap at the swap | driver bench (one bit-6 driver at bit 6's load; the corner's supplies, VDDH 3.6 V against VDDL 1.08 V, supply order), rows driver_overlap, driver_supply_order, driver_gap_min, driver_gap_max, driver_rise; ramp bench's bit-6 gap and overlap (row ramp_bit6_overlap) | both gates high together at most 0.065 V (driver, fast_hot, sign-off run; limit 0.8 V); gap 0.78-0.98 ns; turn-on 0.08-0.11 ns; supply order at most 0.066 V; in the walk the gap is at least 0.83 ns and the overlap at most 0.018 V (ramp, three corners) | shown, met at every corner |
-| R2 ladder RC spread at the carry | unit-resistance study (make ru-study, docs/ru-study.md); ramp bench's 63<->64 excursion | 63<->64 at OUT: 0.76 / 0.41 / 1.60 mV at 5 / 10 / 20 kOhm (ru_study, tt); 10 kOhm chosen; the walk's worst excursion 0.39 mV tt, 0.32 mV slow_cold, 1.91 mV fast_hot (ramp, sign-off run) | shown; binding row met; the stretch row (1.2 mV) missed at fast_hot, pending |
+| R2 ladder RC spread at the carry | unit-resistance study (make ru-study, doc/ru-study.md); ramp bench's 63<->64 excursion | 63<->64 at OUT: 0.76 / 0.41 / 1.60 mV at 5 / 10 / 20 kOhm (ru_study, tt); 10 kOhm chosen; the walk's worst excursion 0.39 mV tt, 0.32 mV slow_cold, 1.91 mV fast_hot (ramp, sign-off run) | shown; binding row met; the stretch row (1.2 mV) missed at fast_hot, pending |
 | R3 switch sizing | switch_ron bench (row switch_ron_budget); switch-only DNL: core_dc and linearity without mismatch | smallest budget/Ron 1.81 (fast_hot); switch-only DNL 0.040 / 0.039 / 0.048 LSB at tt / slow_cold / fast_hot (core_dc; budget 0.10) | shown, met |
 | R4 reference impedance and current | references through 5 Ohm in every bench; superposition figure of core_dc and linearity; VREFH current range in core_dc | superposition 0.147 LSB at tt (core_dc; budget 0.15), 0.170 at fast_hot; at OUT with the buffer 0.154 LSB at tt (linearity, sign-off run); VREFH 12.5-52.4 uA at tt | shown; met at the core at typical, 0.004 LSB over at OUT |
 | R5 wake path and its start | stepper: pd = pd_req or in_reset, combinational; wake bench times from pd_req's edge released just after a clock edge (the synchroniser's worst phase) | wake 2232 ns worst, slow_cold (wake, sign-off run; row 3000 ns) | shown, met |
