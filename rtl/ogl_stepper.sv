@@ -1,27 +1,11 @@
-// ogl_stepper: the DAC's code stepper, 1.2 V logic, clocked at 2 MHz.
-//
-// A binary register walks one step per clock toward target; the DAC pins see its Gray code,
-// registered, so a one-code step moves exactly one Gray bit (one switch pair in the ladder).
-// direct = 1 loads target at once (one Gray edge for 0 <-> 127, several for other jumps).
-// target and direct are synchronous to clk (the AVS controller's domain; the flow times them).
-//
-// Power-down: the analog pd is pd_req | in_reset, combinational, so the bias stops and starts
-// with no clock delay. The same signal sets the wake-hold synchroniser asynchronously (a pd_req
-// pulse shorter than a clock still starts a hold) and clears ready at once. After its
-// synchronised release the code is held WAKE_CYCLES clocks (bias start-up) before it walks.
-//
-// ready means "output settled". It is a flop (no hazard on a port the AVS controller reads),
-// cleared asynchronously by pd, and gated by bin == target so that it is never high for a code
-// other than the one asked for. It rises STEP_READY_CYCLES clocks after a walked step reaches
-// target, DIRECT_READY_CYCLES after a direct load, and PD_READY_CYCLES after the synchronised
-// pd release (which comes one to two clocks after pd falls).
+// ogl_stepper
 `timescale 1ns/1ps
 
 module ogl_stepper #(
-  parameter int WAKE_CYCLES         = 4,  // 2 us at 2 MHz: bias start-up before the code may move
-  parameter int STEP_READY_CYCLES   = 1,  // 0.5 us: a one-code step settles in < 300 ns
-  parameter int DIRECT_READY_CYCLES = 4,  // 2 us: the 0 <-> 127 jump settles within 2 us
-  parameter int PD_READY_CYCLES     = 5   // + 1..2 clocks of synchroniser: >= 3 us after pd falls
+  parameter int WAKE_CYCLES         = 4,  // 2 us: bias start-up
+  parameter int STEP_READY_CYCLES   = 1,  // 0.5 us: one-code step settles in < 300 ns
+  parameter int DIRECT_READY_CYCLES = 4,  // 2 us: the 0 <-> 127 jump settles in 2 us
+  parameter int PD_READY_CYCLES     = 5   // with the synchroniser: >= 3 us after pd falls
 ) (
   input  logic       clk,
   input  logic       rst_n,     // asynchronous assert, released through two flops

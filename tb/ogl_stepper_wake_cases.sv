@@ -1,12 +1,4 @@
-// Directed cases of the stepper's wake hold and ready (Icarus, self-checking).
-// A short bench ahead of the full stepper bench: each case is one from the second review of the
-// plan. It prints "checks = N" and "failures = N", and one line for each failed check.
-//  1a  a pd_req pulse shorter than a clock: pd follows it, ready falls at once, the code is held
-//      for WAKE_CYCLES clocks after the synchronised release, ready stays low >= 3 us after pd falls
-//  1b  reset with pd_req low throughout: pd falls when reset ends; same hold and ready rules
-//  3a  a direct load 0 -> 127: ready low for >= 2 us after the code changes
-//  3b  a walked step: ready low for >= 0.5 us (one clock) after the code changes
-//  3c  wake with pd_req released just before a clock edge: ready low >= 3 us after pd falls
+// ogl_stepper: directed wake and ready cases
 `timescale 1ns/1ps
 
 module ogl_stepper_wake_cases;
