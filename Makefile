@@ -49,7 +49,9 @@ test: venv rtl stepper-cells
 	$(PY) -m pytest -q tests
 
 # Main job: the whole circuit's ramp at typical (schematic), its transfer printed and plotted
+RAMP_LOG := build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/run.log
 ramp: venv rtl
+	@echo "ramp: the whole circuit walking 0 -> 127 -> 0 at typical takes about 15 minutes; ngspice's log: $(RAMP_LOG)"
 	$(SIM) ramp --corner tt --samples 0
 	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png --table
 
@@ -67,3 +69,24 @@ signoff-core: venv rtl
 
 clean:
 	rm -rf build
+
+# The core drawn by script (layout/ogl_core.py: KLayout, the kit's PCells one at a time): the GDS
+# (build/gds, not committed) and its picture (doc/layout-ogl_core.png).
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: venv build/gds/ogl_core.gds
+build/gds/ogl_core.gds: layout/ogl_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/ogl_core.py -rd gds=$@ -rd png=doc/layout-ogl_core.png
+
+# LU.b and the space beside wide lines, measured on the drawn core (fails when either is broken)
+rules: venv build/gds/ogl_core.gds
+	$(PY) measure/rules.py build/gds/ogl_core.gds ogl_core
+
+# The extracted core: Magic's flat netlist (signoff extract), each device's fingers merged into one
+# card (layout/merge_fingers.py), for the sign-off configurations' `extracted`
+extracted: build/pex/ogl_core.spice
+build/pex/ogl_core.spice: build/gds/ogl_core.gds layout/merge_fingers.py
+	signoff extract layout/magic.toml ogl_core
+	@mkdir -p $(@D)
+	$(PY) layout/merge_fingers.py build/extracted/ogl_core.spice $@
+.PHONY: layout rules extracted

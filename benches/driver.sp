@@ -1,49 +1,39 @@
-* driver bench: one ogl_driver at bit 6's load, both edges, three supply cases (design review R1
-* and the supply-order finding). Each case has its own supplies, input cell and load:
-*   c  the corner's own supplies {vdd}, {vddl}; both supplies ramp 0 -> full over 1 us
-*   x  the hardest crossing at the corner's process and temperature: VDDH 3.6 V, VDDL 1.08 V
-*      (the weakest level-shifter pull-down against the strongest pMOS), same ramps
-*   h, l  supply order: VDDH ramps up over 0..1 us while VDDL stays at 0 V, then VDDL ramps up
-*      over 4..5 us and down again over 7..8 us with VDDH up; the input cell's source follows
-*      VDDL (h, input high) or stays at 0 V (l, input low)
-* Cases c and x: IN rises at 2.5 us and falls at 4 us (kit cell sg13g2_buf_2 on that case's VDDL
-* through 200 Ohm, as the stepper's output cells drive the pins).
-* Driver: bit 6's (wp 513u, wn 213u, as ogl_core sets it at ws = 1440u).
-* Load: one ogl_dpdt of bit 6's size (w = 1440 um, l = 0.6 um, 120 fingers) on the reference rails
-* (1.1 V and 0.5 V through 5 Ohm), P and Q each into 2R (two 77 um rppd units) to a 0.8 V ladder
-* node; each gate net carries ~40 um of wire (5 fF), as in ogl_core. So CTL and CTLB each drive
-* the two switch gates that bit 6's own driver drives.
-* driver.txt (time; in, ctl, ctlb of cases c and x; ctl, ctlb of cases h and l; VDDL of h) goes to
-* measure/driver.py.
+* driver bench: bit 6's ogl_driver at bit 6's load (one 40-unit ogl_dpdt and its ogl_comp), both edges
+* load of each case: the DPDT on the references (1.1 V and 0.5 V through 5 Ohm), P and Q each into
+* 2R to a 0.8 V ladder node, ~40 um of wire (5 fF) on each gate net, as in ogl_core
 
 .include ../ip/ogl_driver.sp
 .include ../ip/ogl_dpdt.sp
+.include ../ip/ogl_comp.sp
 
-* ---- case c: the corner's supplies, ramped from 0 so the latches start from a unique point
+* ---- case c: the corner's supplies, ramped from 0 so the latches start from a unique point;
+* IN from a kit cell through 200 Ohm, as the stepper drives the pins
 VDDHC vddhc 0 PWL(0 0 1u {vdd})
 VDDLC vddlc 0 PWL(0 0 1u {vddl})
 VINC insc 0 PWL(0 0 2.5u 0 2.5002u {vddl} 4u {vddl} 4.0002u 0)
 RINC insc inac 200
 XBINC inc inac vddlc 0 sg13g2_buf_2
-XDRVC vddhc vddlc 0 inc ctlc ctlbc ogl_driver wp=513u wn=213u
+XDRVC vddhc vddlc 0 inc ctlc ctlbc ogl_driver wp=280u wn=120u
 XCWCC ctlc 0 cparasitic c=5f
 XCWBC ctlbc 0 cparasitic c=5f
-XSWC vrefl vrefh ctlc ctlbc pc qc 0 ogl_dpdt w=1440u l=0.6u ng=120
+XSWC vrefl vrefh ctlc ctlbc pc qc 0 ogl_dpdt w=800u l=0.6u ng=80
+XCMPC ctlc ctlbc pc qc vddhc 0 ogl_comp
 XRPC1 pc pc1 0 rppd w=2u l=77u
 XRPC2 pc1 nlad 0 rppd w=2u l=77u
 XRQC1 qc qc1 0 rppd w=2u l=77u
 XRQC2 qc1 nlad 0 rppd w=2u l=77u
 
-* ---- case x: VDDH 3.6 V against VDDL 1.08 V
+* ---- case x: VDDH 3.6 V against VDDL 1.08 V, the weakest shifter pull-down against the strongest pMOS
 VDDHX vddhx 0 PWL(0 0 1u 3.6)
 VDDLX vddlx 0 PWL(0 0 1u 1.08)
 VINX insx 0 PWL(0 0 2.5u 0 2.5002u 1.08 4u 1.08 4.0002u 0)
 RINX insx inax 200
 XBINX inx inax vddlx 0 sg13g2_buf_2
-XDRVX vddhx vddlx 0 inx ctlx ctlbx ogl_driver wp=513u wn=213u
+XDRVX vddhx vddlx 0 inx ctlx ctlbx ogl_driver wp=280u wn=120u
 XCWCX ctlx 0 cparasitic c=5f
 XCWBX ctlbx 0 cparasitic c=5f
-XSWX vrefl vrefh ctlx ctlbx px qx 0 ogl_dpdt w=1440u l=0.6u ng=120
+XSWX vrefl vrefh ctlx ctlbx px qx 0 ogl_dpdt w=800u l=0.6u ng=80
+XCMPX ctlx ctlbx px qx vddhx 0 ogl_comp
 XRPX1 px px1 0 rppd w=2u l=77u
 XRPX2 px1 nlad 0 rppd w=2u l=77u
 XRQX1 qx qx1 0 rppd w=2u l=77u
@@ -55,19 +45,21 @@ VDDLO vddlo 0 PWL(0 0 4u 0 5u {vddl} 7u {vddl} 8u 0)
 EINH insh 0 vddlo 0 1
 RINH insh inah 200
 XBINH inh inah vddlo 0 sg13g2_buf_2
-XDRVH vddho vddlo 0 inh ctlh ctlbh ogl_driver wp=513u wn=213u
+XDRVH vddho vddlo 0 inh ctlh ctlbh ogl_driver wp=280u wn=120u
 XCWCH ctlh 0 cparasitic c=5f
 XCWBH ctlbh 0 cparasitic c=5f
-XSWH vrefl vrefh ctlh ctlbh ph qh 0 ogl_dpdt w=1440u l=0.6u ng=120
+XSWH vrefl vrefh ctlh ctlbh ph qh 0 ogl_dpdt w=800u l=0.6u ng=80
+XCMPH ctlh ctlbh ph qh vddho 0 ogl_comp
 XRPH ph nlad 0 rppd w=2u l=154u
 XRQH qh nlad 0 rppd w=2u l=154u
 VINL insl 0 0
 RINL insl inal 200
 XBINL inl inal vddlo 0 sg13g2_buf_2
-XDRVL vddho vddlo 0 inl ctll ctlbl ogl_driver wp=513u wn=213u
+XDRVL vddho vddlo 0 inl ctll ctlbl ogl_driver wp=280u wn=120u
 XCWCL ctll 0 cparasitic c=5f
 XCWBL ctlbl 0 cparasitic c=5f
-XSWL vrefl vrefh ctll ctlbl pl ql 0 ogl_dpdt w=1440u l=0.6u ng=120
+XSWL vrefl vrefh ctll ctlbl pl ql 0 ogl_dpdt w=800u l=0.6u ng=80
+XCMPL ctll ctlbl pl ql vddho 0 ogl_comp
 XRPL pl nlad 0 rppd w=2u l=154u
 XRQL ql nlad 0 rppd w=2u l=154u
 

@@ -1,20 +1,15 @@
-* switch_ron bench: each bit's DPDT switch on-resistance beside its budget (design review R3).
-* One sg13_hv nMOS of each bit's width (ogl_core at ws = 1440u: bits 6 and 5 1440 um, then 480,
-* 240, 120, 60, 30 um; L = 0.6 um, the same fingers), body at VSS, gate at VDDH, on the VREFH
-* side (source and drain at 1.1 V, the least overdrive) with 1 mV across; one rppd unit of the
-* ladder (w = 2 um, l = 77 um) at the same corner gives R.
-* Budget: bits 6 and 5 R/1500, doubling per bit below (bit 4 R/750 ... bit 0 R/47).
-* Prints ron_b6 ... ron_b0 (Ohm), r_unit (Ohm) and ron_margin_min = the smallest budget/Ron over
-* the bits (>= 1: every bit within its budget). Plain operating point: no latch in the deck.
+* switch_ron bench: each bit's switch on-resistance beside its budget (design review R3)
+* one device of each bit's width (whole 20 um units), gate at VDDH, on the VREFH side (source at
+* 1.1 V, the least overdrive) with 1 mV across
 VDDH vg 0 {vdd}
 VS s 0 1.1
-XM6 d6 vg s 0 sg13_hv_nmos w=1440u l=0.6u ng=120
-XM5 d5 vg s 0 sg13_hv_nmos w=1440u l=0.6u ng=120
-XM4 d4 vg s 0 sg13_hv_nmos w=480u l=0.6u ng=40
-XM3 d3 vg s 0 sg13_hv_nmos w=240u l=0.6u ng=20
-XM2 d2 vg s 0 sg13_hv_nmos w=120u l=0.6u ng=10
-XM1 d1 vg s 0 sg13_hv_nmos w=60u l=0.6u ng=5
-XM0 d0 vg s 0 sg13_hv_nmos w=30u l=0.6u ng=3
+XM6 d6 vg s 0 sg13_hv_nmos w=800u l=0.6u ng=80
+XM5 d5 vg s 0 sg13_hv_nmos w=800u l=0.6u ng=80
+XM4 d4 vg s 0 sg13_hv_nmos w=400u l=0.6u ng=40
+XM3 d3 vg s 0 sg13_hv_nmos w=200u l=0.6u ng=20
+XM2 d2 vg s 0 sg13_hv_nmos w=100u l=0.6u ng=10
+XM1 d1 vg s 0 sg13_hv_nmos w=60u l=0.6u ng=6
+XM0 d0 vg s 0 sg13_hv_nmos w=40u l=0.6u ng=4
 VD6 d6 s 1m
 VD5 d5 s 1m
 VD4 d4 s 1m
@@ -22,7 +17,7 @@ VD3 d3 s 1m
 VD2 d2 s 1m
 VD1 d1 s 1m
 VD0 d0 s 1m
-* one ladder unit, 1 V across
+* one ladder unit, 1 V across: R at the same corner
 XRU ru 0 0 rppd w=2u l=77u
 VRU ru 0 1
 

@@ -1,17 +1,6 @@
-* ogl_driver: 1.2 V logic to break-before-make 3.3 V complementary gate drive (hand-written).
-* Ports: VDDH (3.0-3.6 V) VDDL (1.08-1.32 V) VSS, IN (1.2 V logic), CTL (= IN at VDDH), CTLB.
-* Parameters: wp, wn = the output inverters' pMOS and nMOS widths (ogl_core sets them per bit:
-* bit 6 wp 513u, wn 213u for two 1440 um switch gates per output; the bias's PD shifter 6u, 3u).
-*
-* Chain: LV inverter (complement) -> HV level shifter (nMOS pull-downs against current-limited
-* cross-coupled pMOS) -> cross-coupled NOR pair fed back from the outputs -> two HV inverters each.
-* Break-before-make by construction: NORA may rise only when CTLB is below its feedback nMOS's
-* threshold, and CTL then needs two more inversions to pass 0.8 V, so the falling gate is always
-* below 0.8 V first. If the shifter's nodes are both high (VDDH up, VDDL still 0) both NORs give
-* 0 and both outputs are low; if both are low the NORs form a latch with exactly one output high.
-*
-* Gate-source voltage: every HV device whose gate swings to VDDH (up to 3.6 V) has nMOS L >= 0.6 um,
-* pMOS L >= 0.5 um. The shifter's pull-downs see only VDDL on their gates: L = 0.45 um (HV minimum).
+* ogl_driver: 1.2 V logic to break-before-make 3.3 V complementary gate drive (hand-written)
+* Every HV device whose gate swings to VDDH (up to 3.6 V) has nMOS L >= 0.6 um, pMOS L >= 0.5 um;
+* the shifter's pull-downs see only VDDL on their gates: L = 0.45 um.
 .subckt ogl_driver VDDH VDDL VSS IN CTL CTLB wp=96u wn=40u
 
 * --- 1.2 V complement of IN: kit LV devices on VDDL (gate sees <= 1.32 V)
@@ -19,9 +8,9 @@
 XMLP inb IN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XMLN inb IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* --- level shifter. Pull-downs get only VDDL (1.08 V at the slow corner) on their gates, so they
-* are wide (8 um) against pMOS loads made weak by length (0.6 um wide, 1.5 um long) and a series
-* limiter: the pull-down wins by > 10x at ss, -20 C, VDDL 1.08 V, VDDH 3.6 V.
+* --- level shifter: wide pull-downs (VDDL only on their gates, 1.08 V at the slow corner) against
+* pMOS loads weak by length and a series limiter: the pull-down wins by > 10x at ss, -20 C,
+* VDDL 1.08 V, VDDH 3.6 V
 XMS1 x IN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 XMS2 y inb VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 * cross-coupled loads: x = NOT IN, y = IN at VDDH
@@ -31,11 +20,12 @@ XMSP2 y x sy VDDH sg13_hv_pmos w=0.6u l=1.5u ng=1
 XMSL1 sx VSS VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XMSL2 sy VSS VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 
-* --- non-overlap NOR pair: na = NOR(x, CTLB), nb = NOR(y, CTL).
-* Series pMOS stack 2 x 12 um so na rises fast into the first inverter's ~30 um of gate; feedback
-* nMOS 4 um against that stack puts the trip on the feedback input near 1.2 V: na starts to rise
-* only once CTLB is falling through it, and CTL passes 0.8 V two inversions later (gap 0.3-1 ns).
-* The x/y input nMOS is 2 um: it only has to hold na low at rest and sink the stack's current.
+* --- non-overlap NOR pair, na = NOR(x, CTLB), nb = NOR(y, CTL): each output may rise only once
+* the other gate has fallen, so the falling gate is below 0.8 V first (design review R1).
+* series pMOS stack 2 x 12 um: na rises fast into the first inverter's gate
+* feedback nMOS 4 um against that stack: the trip on CTLB near 1.2 V; CTL passes 0.8 V two
+* inversions later (gap 0.3-1 ns)
+* x/y input nMOS 2 um: only holds na low at rest and sinks the stack's current
 XMNA1 na x VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMNA2 na CTLB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMPA1 pa x VDDH VDDH sg13_hv_pmos w=12u l=0.5u ng=2
@@ -45,12 +35,11 @@ XMNB2 nb CTL VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMPB1 pb y VDDH VDDH sg13_hv_pmos w=12u l=0.5u ng=2
 XMPB2 nb CTL pb VDDH sg13_hv_pmos w=12u l=0.5u ng=2
 
-* --- output inverters, identical for CTL and CTLB so the turn-on edges match.
-* First: fan-out 8 to the output stage (wp/8, wn/8, floored at the 1.2u/0.6u that fan-out 5 gave
-* the smallest driver, the bias's PD shifter): at bit 6's load fan-out 5 made the NOR pair slow
-* into this stage and stretched the non-overlap gap to 1.17 ns at slow_cold (plan: 0.3-1 ns);
-* fan-out 8 gave 0.78-0.85 ns at tt (driver bench). Second: wp, wn sized for a 1.2 -> 2.2 V rise
-* in <= 0.3 ns into the switch gates at ss, -20 C, 3.0 V (pMOS ~2.4x nMOS for HV mobility).
+* --- output inverters, identical for CTL and CTLB so the turn-on edges match
+* first: fan-out 8 to the output stage, floored at 1.2u/0.6u (the bias's PD shifter): a larger
+* first stage loads the NOR pair and stretches the non-overlap gap
+* second: wp, wn from ogl_core, sized for a 1.2 -> 2.2 V rise within 0.3 ns into the switch gates
+* at ss, -20 C, 3.0 V (pMOS ~2.4x nMOS for HV mobility)
 XMIA1P ia na VDDH VDDH sg13_hv_pmos w={max(1.2u, wp/8)} l=0.5u ng=2
 XMIA1N ia na VSS VSS sg13_hv_nmos w={max(0.6u, wn/8)} l=0.6u ng=2
 XMIA2P CTL ia VDDH VDDH sg13_hv_pmos w={wp} l=0.5u ng=8

@@ -2,6 +2,8 @@
 
   python3 measure/rules.py LAYOUT.gds [TOP]
 
+Exit status 1 when the layout can't be measured, 2 when it breaks either rule (figures printed).
+
 LU.b: every part of an N+ area outside a well (Activ without pSD or nSD:block, outside NWell and
 PWell:block) lies within 20 um of a substrate tie (Activ with pSD outside NWell).
   lub_max_um: the largest distance from any point of such an N+ area to the nearest tie. The N+
@@ -145,8 +147,9 @@ def wide_space_um(layout, cell, layer, wider, run):
     wide.merge()
     if wide.is_empty():
         return SEARCH_UM
+    # not shielded: a wide line must not hide its wide neighbour from the check
     pairs = metal.separation_check(wide, int(round(SEARCH_UM / dbu)), False, db.Region.Euclidian, None,
-                                   int(round(run / dbu)) + 1, None)
+                                   int(round(run / dbu)) + 1, None, False)
     best = SEARCH_UM
     for pair in pairs.each():
         best = min(best, pair.distance() * dbu)
@@ -173,10 +176,15 @@ def main(argv=None):
         import os
         if not os.path.isfile(argv[0]):
             raise Fail(f"{argv[0]} is missing")
-        figures(measure(*argv))
+        pairs = measure(*argv)
+        figures(pairs)
     except Fail as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    found = dict(pairs)
+    if found["lub_max_um"] > LUB_UM or found["wide_space_margin_um"] < 0:
+        print(f"error: a rule is broken (LU.b {LUB_UM:g} um, or a wide line's space)", file=sys.stderr)
+        sys.exit(2)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Tests of measure/ramp.py on a synthetic walk 0 -> 127 -> 0 (made here, in the deck's ramp.txt
 format): known answers for a planted glitch (1.7 mV at 63 -> 64), settled-code error, the bit-6
-gate gap and overlap; the worst picked in both orders; missing, short or garbled input fails."""
+gate gap and overlap, the worst by toggled bit and direction; the worst picked in both orders;
+missing, short or garbled input fails."""
 import os
 import subprocess
 import sys
@@ -159,6 +160,34 @@ def test_overlap_sign_and_level(tmp_path):
     assert got["bit6_gap_min_ns"] == pytest.approx((0.8 - 2.5) / 3.3, abs=0.01)
     assert got["bit6_gap_min_ns"] < 0
     assert got["bit6_overlap_v"] == pytest.approx(1.65, abs=0.01)
+
+
+def test_per_bit_known_answer(tmp_path):
+    # 63 -> 64 toggles Gray bit 6 (walking up), 24 -> 23 toggles bit 3 (23 = 10111: three trailing
+    # ones; walking down): each glitch lands on its own bit and direction only
+    got = good(run(make(tmp_path, glitches=[(63, 64, 1.7), (24, 23, -0.9)])))
+    assert got["step_excursion_b6_up_mv"] == pytest.approx(1.7, abs=0.005)
+    assert got["step_excursion_b3_down_mv"] == pytest.approx(0.9, abs=0.005)
+    for bit in range(7):
+        for way in ("up", "down"):
+            if (bit, way) not in ((6, "up"), (3, "down")):
+                assert got[f"step_excursion_b{bit}_{way}_mv"] < 0.001, (bit, way)
+
+
+def test_per_bit_down_step_undershoot(tmp_path):
+    got = good(run(make(tmp_path, glitches=[(64, 63, -1.2)])))
+    assert got["step_excursion_b6_down_mv"] == pytest.approx(1.2, abs=0.005)
+    assert got["step_excursion_b6_up_mv"] < 0.001
+    assert got["step_excursion_b0_up_mv"] < 0.001
+
+
+@pytest.mark.parametrize("first,second", [(1.1, 0.6), (0.6, 1.1)])
+def test_per_bit_worst_in_both_orders(tmp_path, first, second):
+    # two bit-5 steps walking up (31 -> 32 and 95 -> 96) and one walking down (96 -> 95)
+    got = good(run(make(tmp_path, glitches=[(31, 32, first), (95, 96, second), (96, 95, -0.4)])))
+    assert got["step_excursion_b5_up_mv"] == pytest.approx(max(first, second), abs=0.005)
+    assert got["step_excursion_b5_down_mv"] == pytest.approx(0.4, abs=0.005)
+    assert got["step_excursion_mv"] == pytest.approx(max(first, second), abs=0.005)
 
 
 def test_missing_step_fails(tmp_path):

@@ -95,6 +95,14 @@ def test_space_smallest_of_two_neighbours_in_both_orders(tmp_path):
         assert figure(path, "m2_e_space_um") == pytest.approx(0.25, abs=1e-6)
 
 
+def test_space_between_two_wide_lines(tmp_path):
+    # both lines wide (0.5 um), 0.3 um apart, and a third 0.3 um below: each pair is seen
+    path = draw(tmp_path, BASE + [(M2, 0, 0, 5, 0.5), (M2, 0, 0.8, 5, 1.3), (M2, 0, -0.8, 5, -0.3)])
+    assert figure(path, "m2_e_space_um") == pytest.approx(0.30, abs=1e-6)
+    path = draw(tmp_path, BASE + [(M2, 0, 0, 5, 0.5), (M2, 0, 0.72, 5, 1.3)], "t2.gds")
+    assert figure(path, "m2_e_space_um") == pytest.approx(0.22, abs=1e-6)
+
+
 def test_space_short_run_and_narrow_lines_are_not_wide_rules(tmp_path):
     # a run of 0.8 um does not count; two 0.3 um Metal1 lines are not wider than 0.3 um
     path = draw(tmp_path, BASE + [(M2, 0, 0, 5, 0.5), (M2, 1, 0.7, 1.8, 0.9), (M1, 0, 0, 5, 0.3), (M1, 0, 0.5, 5, 0.8)])
@@ -125,8 +133,17 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
 
 
 def test_prints_every_figure(tmp_path):
-    path = draw(tmp_path, [(ACTIV, 0, 0, 30, 1), (M2, 0, 0, 5, 0.5), (M2, 0, 0.75, 5, 0.95)] + tie(-2, 0, -1, 1))
+    path = draw(tmp_path, [(ACTIV, 0, 0, 10, 1), (M2, 0, 0, 5, 0.5), (M2, 0, 0.75, 5, 0.95)] + tie(-2, 0, -1, 1))
     done = run(path)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["lub_max_um"] + [f"{rule[0]}_space_um" for rule in rules.RULES] + ["wide_space_margin_um"]
+
+
+def test_a_broken_rule_exits_2(tmp_path):
+    far = draw(tmp_path, [(ACTIV, 0, 0, 30, 1)] + tie(-2, 0, -1, 1), "far.gds")
+    close = draw(tmp_path, BASE + [(M2, 0, 0, 5, 0.5), (M2, 0, 0.7, 5, 0.9)], "close.gds")
+    near = draw(tmp_path, BASE + [(M2, 0, 0, 5, 0.5), (M2, 0, 0.75, 5, 0.95)], "near.gds")
+    assert run(far).returncode == 2
+    assert run(close).returncode == 2
+    assert run(near).returncode == 0
