@@ -8,7 +8,7 @@ PY    := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM   := signoff sim signoff/olegrayladder.toml
 
-.PHONY: all venv rtl stepper-cells test ramp ru-study stepper-cases signoff signoff-models signoff-core clean
+.PHONY: all venv rtl stepper-cells test ramp carry stepper-cases signoff signoff-models signoff-core clean
 all: venv rtl
 
 # Python for the measurements: numpy, scipy, matplotlib, pytest (requirements.txt)
@@ -55,10 +55,9 @@ ramp: venv rtl
 	$(SIM) ramp --corner tt --samples 0
 	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png --table
 
-# The unit-resistance study (design review R2-R4) at typical, about 15 minutes; its table is
-# recorded in doc/ru-study.md
-ru-study: venv
-	signoff sim benches/studies.toml ru_study --corner tt --samples 0
+# the worst one-code steps only (carry bench, a study: doc/excursion.md), at the three corners
+carry: venv rtl extracted
+	signoff sim benches/studies.toml carry --samples 0
 
 # The project's sign-off, whole, on each configuration (as CI runs it)
 signoff: signoff-models signoff-core

@@ -1,6 +1,4 @@
-* driver bench: bit 6's ogl_driver at bit 6's load (one 40-unit ogl_dpdt and its ogl_comp), both edges
-* load of each case: the DPDT on the references (1.1 V and 0.5 V through 5 Ohm), P and Q each into
-* 2R to a 0.8 V ladder node, ~40 um of wire (5 fF) on each gate net, as in ogl_core
+* driver bench: bit 6's driver at bit 6's load
 
 .include ../ip/ogl_driver.sp
 .include ../ip/ogl_dpdt.sp

@@ -1,23 +1,4 @@
-* olegrayladder settling bench: one-code steps and the direct jumps 0 <-> 127 into 5 pF
-* The DAC (Xdut, every analog block as transistors) takes its Gray code and PD from kit cells
-* sg13g2_buf_2 on VDDL through 200 Ohm (benches/inc/codes.inc), as the stepper's output cells drive
-* them, with 0.3 ns source edges. Supplies ramp up from 0 over the first microsecond
-* (benches/inc/supplies_ramp.inc); PD is released at 2 us, as the stepper releases it after reset.
-* Codes (binary; Gray pins that move):
-*   0..6 us    63 (wake, 4 us after PD's release, and settle)
-*   6.0 us     64       g6 rises: the major carry
-*   7.5 us     63       g6 falls
-*   9.0 us     0        g5 falls
-*   13.0 us    1        g0 rises
-*   14.5 us    0        g0 falls
-*   16.0 us    127      g6 rises: the direct jump 0 -> 127 (one Gray edge)
-*   20.0 us    126      g0 rises
-*   21.5 us    127      g0 falls
-*   23.0 us    0        g6 falls: the direct jump 127 -> 0
-*   27.0 us    end
-* Each step is held 1.5 us (the row is 300 ns), each jump 4 us (the row is 2 us), so the last 50 ns
-* of every hold give its settled value. Written to settling.txt (time, OUT, g0..g6, VDDL) for
-* measure/settle.py, which times each transition from its pin edge to +-0.5 LSB.
+* settling bench: one-code steps and the direct jumps 0 <-> 127
 .include inc/supplies_ramp.inc
 .include inc/load.inc
 .include inc/codes.inc

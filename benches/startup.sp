@@ -1,16 +1,4 @@
-* olegrayladder startup bench: the bias (ogl_bias) loaded by the buffer (ogl_buffer, unity gain, 5 pF)
-* Four copies of bias + buffer in one run, each on its own supply:
-*   1  VDDH ramps 0 -> {vdd} in 1 us, PD low
-*   2  VDDH ramps 0 -> {vdd} in 100 us, PD low
-*   3  VDDH up, PD high until 5 us, then released; the buffer's input held at code 0's level
-*      (502.34 mV) against the 500 mV power-down clamp: the review's wake-overshoot case
-*   R  the reference: VDDH up, PD low, its operating point forced live by .nodeset on its loop
-* The reference-branch current of each copy is read as the voltage on its rhigh resistor, v(x*.nr)
-* (the same resistor in every copy, so the ratio to the reference is the current's ratio).
-* The reference copy's bias and buffer have their own supplies (VDDR, VDDRB, both {vdd}) so that
-* their currents are read apart: the bias's (start-up and PD shifter included) and the buffer's.
-* Written to startup.txt (time, supplies 1-2, PD 3, each v(nr), OUT and INP of case 3, the
-* reference's two supply currents) for measure/startup.py.
+* startup bench: the bias loaded by the buffer, four cases
 
 .param vin0 = 0.50234375
 * logic and reference supplies, references through 5 Ohm
@@ -76,14 +64,14 @@ XCLR outr 0 cap_cmim w=57.7u l=57.7u
 .option rshunt=1e15
 
 * the reference copy starts from its live point: pMOS mirror on, nMOS diode up, its PD shifter
-* latched low and its buffer at work (values of a typical run; guesses, the solver moves them)
+* with PD low and its buffer at work (values of a typical run; guesses, the solver moves them)
 .nodeset v(pbr)={vdd-1.07} v(xbr.na)=1.27 v(xbr.nr)=0.26 v(xbr.st)=0 v(outr)=0.8
-.nodeset v(pdhr)=0 v(xbr.pdhb)={vdd} v(xbr.xsh.x)={vdd} v(xbr.xsh.y)=0 v(xbr.xsh.na)=0
-.nodeset v(xbr.xsh.nb)={vdd} v(xbr.xsh.ia)={vdd} v(xbr.xsh.ib)=0 v(xur.live)={vdd} v(xur.liveb)=0
+.nodeset v(pdhr)=0 v(xbr.pdhb)={vdd} v(xbr.xsh.x)={vdd} v(xbr.xsh.y)=0
+.nodeset v(xur.live)={vdd} v(xur.liveb)=0
 .nodeset v(xur.tail)={vdd-1.25} v(xur.d1)=0.92 v(xur.n1)=0.92 v(xur.t)=0
-* case 3 starts powered down: its shifter latched high (PDH at VDDH), mirrors off
-.nodeset v(pdh3)={vdd} v(xb3.pdhb)=0 v(xb3.xsh.x)=0 v(xb3.xsh.y)={vdd} v(xb3.xsh.na)={vdd}
-.nodeset v(xb3.xsh.nb)=0 v(xb3.xsh.ia)=0 v(xb3.xsh.ib)={vdd} v(pb3)={vdd} v(xb3.na)=0
+* case 3 starts powered down: its shifter with PDH at VDDH, mirrors off
+.nodeset v(pdh3)={vdd} v(xb3.pdhb)=0 v(xb3.xsh.x)=0 v(xb3.xsh.y)={vdd}
+.nodeset v(pb3)={vdd} v(xb3.na)=0
 .nodeset v(xu3.t)={vdd} v(xu3.live)=0 v(xu3.liveb)={vdd}
 
 .control

@@ -1,21 +1,4 @@
-* olegrayladder wake bench: power-down release to a settled output, bias start-up included
-* The stepper (rtl/ogl_stepper.sv) runs in ngspice through d_cosim (Icarus; `make rtl`), its pins
-* carried by kit cells on VDDL (benches/inc/stepper.inc); the DAC (Xdut) is every analog block as
-* transistors, loaded by the regulator's 5 pF (cap_cmim). Clock 2 MHz, rising at 0.25 us + k 0.5 us.
-* Sequence:
-*   0..1 us     VDDH and VDDL ramp up from 0 (benches/inc/supplies_ramp.inc); reset and pd_req high
-*   2.1 us      rst_n released; pd stays high (pd = pd_req | in_reset)
-*   4.02 us     pd_req falls: wake 1, at code 0 (OUT starts at the power-down clamp, VREFL, less than
-*               10 LSB away, so measure/wake.py checks the bias live from VDDH's current instead)
-*   9.0 us      target 127 with direct for one clock: the code jumps to 127 at the 9.25 us edge
-*   14.0 us     pd_req rises: power-down at code 127 (held), OUT clamped to VREFL
-*   20.27 us    pd_req falls, 20 ns after a clock edge (after 6.27 us of power-down): wake 2, at
-*               code 127, 127 LSB from the clamp. The worst phase: the synchroniser sees the release
-*               a whole clock late, so the held code and ready wait longest.
-*   25.5 us     end (ready rises about 3.5 us after the release)
-* Wake time: from pd_req's fall at the stepper's pin to OUT's last entry into +-0.5 LSB of its
-* settled value (the analog pd follows pd_req with no clock). Written to wake.txt (time, OUT,
-* pd_req, g0..g6, VDDL, VDDH's current, ready) for measure/wake.py.
+* wake bench: power-down release to a settled output
 .include inc/supplies_ramp.inc
 .include inc/load.inc
 .include inc/stepper.inc

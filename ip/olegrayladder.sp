@@ -1,7 +1,4 @@
-* olegrayladder: 7-bit Gray-code R-2R reference DAC, the whole analog circuit (hand-written).
-* Ports: VDDH (3.0-3.6 V) VDDL (1.2 V logic) VSS VREFH VREFL, Gray code G6..G0 and PD from the
-* stepper at 1.2 V, OUT the buffered reference (drives the regulator's 5 pF input).
-* The buffer's unity-gain loop is closed here, OUT to INN, so a stability bench can break it.
+* olegrayladder: 7-bit Gray-code R-2R reference DAC, the whole analog circuit (hand-written)
 .include ogl_bias.sp
 .include ogl_core.sp
 .include ogl_buffer.sp
@@ -11,7 +8,8 @@
 Xbias VDDH VDDL VSS PD PB PDH ogl_bias
 * core: drivers, DPDT switches and the rail-swapping R-2R ladder; LAD is its Thevenin output
 Xcore VDDH VDDL VSS VREFH VREFL G6 G5 G4 G3 G2 G1 G0 LAD ogl_core
-* buffer: two-stage Miller, unity gain, OUT clamped to VREFL in power-down
+* buffer: two-stage Miller, OUT clamped to VREFL in power-down; its unity-gain loop is closed here,
+* OUT to INN, so a stability bench can break it
 Xbuf VDDH VSS PB PDH LAD OUT VREFL OUT ogl_buffer
 * estimated wire loads between the blocks (the kit's wire-load capacitor)
 * LAD: ~150 um of Metal2 from the ladder's last node to the buffer's input pair

@@ -1,22 +1,26 @@
 """Buffer loop stability from the stability bench (benches/stability.sp), schematic.
 
-The deck writes stability.txt: frequency, and the real and imaginary parts of the return ratio T of
-the buffer's unity-gain loop (Tian's double injection between OUT and INN, 5 pF load), so that the
-closed loop is A/(1 + T) and a negative-feedback loop has T real and positive at low frequency.
+The deck runs the loop with the buffer's input at codes 0, 64 and 127 (502, 802 and 1098 mV behind
+the ladder's 10 kOhm) and writes, for each code, stability_CODE.txt: frequency, and the real and
+imaginary parts of the return ratio T of the buffer's unity-gain loop (Tian's double injection
+between OUT and INN, 5 pF load), so that the closed loop is A/(1 + T) and a negative-feedback loop
+has T real and positive at low frequency; and offset.txt, one line "offset_mv CODE value" a code.
 
-Figures:
+Figures of one code's loop:
   pm_deg      phase margin, 180 + arg T at |T| = 1; the worst over every 0 dB crossing
   ugf_hz      the frequency of the first 0 dB crossing (the loop's unity-gain frequency)
   dc_gain_db  |T| at the lowest frequency of the sweep, in dB
   gm_db       gain margin, -|T| in dB where arg T first reaches -180 degrees above the unity-gain
               frequency (printed only when the sweep reaches that phase)
-  offset_mv   the buffer's output offset in unity gain at the operating point, OUT - INP in mV, from
-              offset.txt (one line "offset_mv value"); with mismatch samples, the random offset
+Printed: pm_deg, ugf_hz, dc_gain_db and gm_db as the worst (lowest) over the three codes (gm_db
+only when every code has one), offset_mv at code 64 (OUT - INP at the operating point; with mismatch
+samples, the random offset), then every code's own figures as pm_c0_deg, ugf_c127_hz, offset_c0_mv...
 
-Fails with no figure when the log shows a transient operating point, when the table or offset.txt
-is missing, short or garbled (offset.txt: not exactly one line "offset_mv" and a finite number, or
-more than OFFSET_MAX_MV in size, which is no working buffer), when the loop never rises above or never falls below 0 dB inside the sweep, or
-when T is not near 0 degrees at the lowest frequency (a positive-feedback or mis-signed loop).
+Fails with no figure when the log shows a transient operating point, when a table or offset.txt is
+missing, short or garbled (offset.txt: a line that is not "offset_mv CODE value", a code missing,
+repeated or unknown, an offset more than OFFSET_MAX_MV in size, which is no working buffer), when a
+loop never rises above or never falls below 0 dB inside the sweep, or when T is not near 0 degrees
+at the lowest frequency (a positive-feedback or mis-signed loop).
 """
 import os
 
@@ -27,6 +31,8 @@ from oglmeas import Fail, check_log, main, read_table
 MIN_ROWS = 20
 DC_PHASE_TOL_DEG = 30.0
 OFFSET_MAX_MV = 100.0
+CODES = (0, 64, 127)  # the input range's two ends and mid-scale
+MID = 64
 
 
 def _interp_log(f, y, i, level, key):
@@ -71,29 +77,52 @@ def loop_figures(f, t):
     return out
 
 
-def read_offset(path):
-    """The offset in mV from offset.txt: exactly one line, "offset_mv" and a finite number."""
+def read_offsets(path):
+    """{code: offset in mV} from offset.txt: one line "offset_mv CODE value" for each of CODES."""
     if not os.path.isfile(path):
         raise Fail(f"{path} is missing")
     with open(path, errors="replace") as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "offset_mv":
-        raise Fail(f"{path}: expected one line 'offset_mv value', got {lines!r}")
-    try:
-        value = float(lines[0][1])
-    except ValueError:
-        raise Fail(f"{path}: '{lines[0][1]}' is not a number") from None
-    if not np.isfinite(value) or abs(value) > OFFSET_MAX_MV:
-        raise Fail(f"{path}: offset {value} mV is not a finite value within {OFFSET_MAX_MV} mV")
-    return value
+    out = {}
+    for words in lines:
+        if len(words) != 3 or words[0] != "offset_mv":
+            raise Fail(f"{path}: expected lines 'offset_mv CODE value', got {words!r}")
+        try:
+            code, value = int(words[1]), float(words[2])
+        except ValueError:
+            raise Fail(f"{path}: '{' '.join(words[1:])}' is not a code and a number") from None
+        if code not in CODES or code in out:
+            raise Fail(f"{path}: code {code} unexpected or repeated (codes {CODES})")
+        if not np.isfinite(value) or abs(value) > OFFSET_MAX_MV:
+            raise Fail(f"{path}: offset {value} mV is not a finite value within {OFFSET_MAX_MV} mV")
+        out[code] = value
+    missing = [code for code in CODES if code not in out]
+    if missing:
+        raise Fail(f"{path}: no offset for codes {missing}")
+    return out
 
 
 def measure(folder):
     check_log(folder)
-    table = read_table(os.path.join(folder, "stability.txt"), [("frequency", "freq"), "t_re", "t_im"],
-                       min_rows=MIN_ROWS)
-    offset = read_offset(os.path.join(folder, "offset.txt"))
-    return loop_figures(table["frequency"], table["t_re"] + 1j * table["t_im"]) + [("offset_mv", offset)]
+    offsets = read_offsets(os.path.join(folder, "offset.txt"))
+    per_code = {}
+    for code in CODES:
+        table = read_table(os.path.join(folder, f"stability_{code}.txt"), [("frequency", "freq"), "t_re", "t_im"],
+                           min_rows=MIN_ROWS)
+        per_code[code] = dict(loop_figures(table["frequency"], table["t_re"] + 1j * table["t_im"]))
+    worst = [("pm_deg", min(f["pm_deg"] for f in per_code.values())),
+             ("ugf_hz", min(f["ugf_hz"] for f in per_code.values())),
+             ("dc_gain_db", min(f["dc_gain_db"] for f in per_code.values()))]
+    if all("gm_db" in f for f in per_code.values()):
+        worst.append(("gm_db", min(f["gm_db"] for f in per_code.values())))
+    worst.append(("offset_mv", offsets[MID]))
+    each = []
+    for code in CODES:
+        for name, value in per_code[code].items():
+            base, unit = name.rsplit("_", 1)
+            each.append((f"{base}_c{code}_{unit}", value))
+        each.append((f"offset_c{code}_mv", offsets[code]))
+    return worst + each
 
 
 if __name__ == "__main__":

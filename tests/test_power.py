@@ -1,20 +1,19 @@
-"""Tests of measure/power.py: a known answer, and missing or garbled input that must fail."""
+"""Tests of measure/power.py: a known answer, the worse window in both orders, and missing or
+garbled input that must fail."""
 import os
 import shutil
 
 import pytest
 
-from measuring import figures, run_script
+from measuring import fails, good, run_script
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "measure", "power.py")
+GOOD = os.path.join(ROOT, "tests", "cases", "power", "good.txt")
 
 
 def run(folder):
     return run_script(SCRIPT, folder)
-
-
-GOOD = os.path.join(ROOT, "tests", "cases", "power", "good.txt")
 
 
 def make(tmp_path, text=None, log="ngspice run\n"):
@@ -27,60 +26,87 @@ def make(tmp_path, text=None, log="ngspice run\n"):
     return tmp_path
 
 
+def good_text():
+    return open(GOOD).read()
+
+
 def test_known_answer(tmp_path):
-    r = run(make(tmp_path))
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert f["active_uw"] == pytest.approx(302.5)
+    f = good(run(make(tmp_path)))
+    assert f["active_uw"] == pytest.approx(404.0)  # the carry window's, the worst
+    assert f["active_peak_uw"] == pytest.approx(320.5)
+    assert f["active_lo_uw"] == pytest.approx(302.5)
+    assert f["vrefh_peak_uw"] == pytest.approx(57.5)
+    assert f["vddh_lo_uw"] == pytest.approx(250.0)
+
+
+@pytest.mark.parametrize("window,old,new,total", [
+    ("lo", "vddh_uw lo 250.0", "vddh_uw lo 390.0", 442.5),
+    ("peak", "vddh_uw peak 251.0", "vddh_uw peak 391.0", 460.5)])
+def test_worst_window_in_other_orders(tmp_path, window, old, new, total):
+    # the lo or the peak window made the worst
+    was = {"lo": "active_uw lo 302.5", "peak": "active_uw peak 320.5"}[window]
+    text = good_text().replace(old, new).replace(was, f"active_uw {window} {total}")
+    f = good(run(make(tmp_path, text)))
+    assert f["active_uw"] == pytest.approx(total)
+    assert f["active_carry_uw"] == pytest.approx(404.0)
 
 
 def test_sum_that_does_not_add_up_fails(tmp_path):
     # VDDH counted twice: 552.5 is not the sum of the parts
-    text = open(GOOD).read().replace("active_uw 302.5", "active_uw 552.5")
-    r = run(make(tmp_path, text))
-    assert r.returncode != 0 and r.stdout == ""
+    assert fails(run(make(tmp_path, good_text().replace("active_uw lo 302.5", "active_uw lo 552.5"))))
 
 
 def test_negative_supply_power_fails(tmp_path):
     # a swapped sign on the VDDH current
-    text = open(GOOD).read().replace("vddh_uw 250.0", "vddh_uw -250.0").replace("302.5", "-197.5")
-    r = run(make(tmp_path, text))
-    assert r.returncode != 0 and r.stdout == ""
+    text = good_text().replace("vddh_uw peak 251.0", "vddh_uw peak -251.0").replace("active_uw peak 320.5", "active_uw peak -181.5")
+    assert fails(run(make(tmp_path, text)))
 
 
-@pytest.mark.parametrize("text", ["", "vddh_uw 250.0\n", "vddh_uw abc\nvddl_uw 1\n",
-                                  open(GOOD).read() + "stray line here\n",
-                                  open(GOOD).read().replace("40.0", "nan")])
+@pytest.mark.parametrize("text", ["", "vddh_uw lo 250.0\n", "vddh_uw lo abc\n",
+                                  good_text() + "stray line here\n",
+                                  good_text() + "vddh_uw lo 250.0\n",
+                                  good_text().replace("vrefh_uw peak 57.5", "vrefh_uw mid 57.5"),
+                                  good_text().replace("40.0", "nan"),
+                                  "\n".join(line for line in good_text().splitlines() if " peak " not in line),
+                                  "\n".join(line for line in good_text().splitlines() if " carry " not in line)])
 def test_missing_or_garbled_fails(tmp_path, text):
-    r = run(make(tmp_path, text))
-    assert r.returncode != 0 and r.stdout == ""
+    assert fails(run(make(tmp_path, text)))
 
 
 def test_missing_file_fails(tmp_path):
     (tmp_path / "run.log").write_text("ok\n")
-    r = run(tmp_path)
-    assert r.returncode != 0 and r.stdout == ""
+    assert fails(run(tmp_path))
 
 
 def test_missing_log_fails(tmp_path):
-    r = run(make(tmp_path, log=None))
-    assert r.returncode != 0
+    assert fails(run(make(tmp_path, log=None)))
 
 
 def test_transient_op_fallback_fails(tmp_path):
-    r = run(make(tmp_path, log="Warning: ...\nTransient op finished successfully\n"))
-    assert r.returncode != 0 and r.stdout == ""
+    assert fails(run(make(tmp_path, log="Warning: ...\nTransient op finished successfully\n")))
 
 
-@pytest.mark.parametrize("span", ["0.0", "1.5", "6.0"])
-def test_stepper_that_did_not_walk_fails(tmp_path, span):
-    # 1.5 us: G0 toggling every step (a binary counter's LSB, not Gray); 6 us: walking at 1 MHz
-    text = open(GOOD).read().replace("g0_span_us 3.001", f"g0_span_us {span}")
-    r = run(make(tmp_path, text))
-    assert r.returncode != 0 and r.stdout == ""
+@pytest.mark.parametrize("window,span", [("lo", "0.0"), ("lo", "1.5"), ("peak", "6.0"), ("carry", "3.0"),
+                                         ("carry", "0.0")])
+def test_stepper_that_did_not_move_fails(tmp_path, window, span):
+    # 1.5 us: G0 toggling every step (a binary counter's LSB, not Gray); 6 us: walking at 1 MHz;
+    # 3 us in carry: bit 6 toggling every other clock only
+    old = {"lo": "edge_span_us lo 3.001", "peak": "edge_span_us peak 2.999", "carry": "edge_span_us carry 1.502"}[window]
+    assert fails(run(make(tmp_path, good_text().replace(old, f"edge_span_us {window} {span}"))))
 
 
-def test_powered_down_window_fails(tmp_path):
-    text = open(GOOD).read().replace("pd_max_v 0.002", "pd_max_v 1.2")
-    r = run(make(tmp_path, text))
-    assert r.returncode != 0 and r.stdout == ""
+@pytest.mark.parametrize("window", ["lo", "peak", "carry"])
+def test_powered_down_window_fails(tmp_path, window):
+    old = {"lo": "pd_max_v lo 0.002", "peak": "pd_max_v peak 0.001", "carry": "pd_max_v carry 0.001"}[window]
+    assert fails(run(make(tmp_path, good_text().replace(old, f"pd_max_v {window} 1.2"))))
+
+
+@pytest.mark.parametrize("old,new", [("out_avg_v peak 0.70", "out_avg_v peak 0.53"),
+                                     ("out_avg_v peak 0.70", "out_avg_v peak 1.06"),
+                                     ("out_avg_v lo 0.53", "out_avg_v lo 0.70"),
+                                     ("out_avg_v lo 0.53", "out_avg_v lo -1"),
+                                     ("out_avg_v carry 0.80", "out_avg_v carry 0.70")])
+def test_window_at_the_wrong_codes_fails(tmp_path, old, new):
+    # the peak window at low codes (no direct load) or near 127, the windows swapped, or a failed
+    # measure's -1
+    assert fails(run(make(tmp_path, good_text().replace(old, new))))

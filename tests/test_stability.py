@@ -1,6 +1,6 @@
 """Tests of measure/stability.py: loops with known margins (tests/cases/stability/, typed out by
-its make_cases.py), the worst of several crossings in both orders, the offset line, and inputs that
-must fail."""
+its make_cases.py), the worst of several crossings and of the three codes in both orders, the offset
+lines, and inputs that must fail."""
 import os
 import shutil
 
@@ -20,14 +20,24 @@ def run(folder):
 CASES = os.path.join(ROOT, "tests", "cases", "stability")
 
 
-def make(tmp_path, case=None, text=None, log="ngspice run\nNo. of Data Rows : 361\n",
-         offset="offset_mv -1.83457\n"):
+CODES = (0, 64, 127)
+OFFSETS = "offset_mv 0 -1.2\noffset_mv 64 -1.83457\noffset_mv 127 2.5\n"
+
+
+def make(tmp_path, case=None, text=None, log="ngspice run\nNo. of Data Rows : 361\n", offset=OFFSETS,
+         cases=None):
+    """A run folder: every code's table from one case file (or text), or cases = {code: case file}."""
     if offset is not None:
         (tmp_path / "offset.txt").write_text(offset)
-    if case is not None:
-        shutil.copy(os.path.join(CASES, case), tmp_path / "stability.txt")
-    elif text is not None:
-        (tmp_path / "stability.txt").write_text(text)
+    for code in CODES:
+        name = tmp_path / f"stability_{code}.txt"
+        if cases is not None:
+            if cases.get(code):
+                shutil.copy(os.path.join(CASES, cases[code]), name)
+        elif case is not None:
+            shutil.copy(os.path.join(CASES, case), name)
+        elif text is not None:
+            name.write_text(text)
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     return tmp_path
@@ -134,9 +144,14 @@ def test_garbled_table_fails(tmp_path, edit):
 
 @pytest.mark.parametrize("value", [-1.83457, 2.5])
 def test_offset_known_answer_and_sign(tmp_path, value):
-    r = run(make(tmp_path, "two_pole_pm76.txt", offset=f"offset_mv {value}\n"))
+    text = f"offset_mv 0 0.1\noffset_mv 64 {value}\noffset_mv 127 -0.3\n"
+    r = run(make(tmp_path, "two_pole_pm76.txt", offset=text))
     assert r.returncode == 0, r.stderr
-    assert figures(r.stdout)["offset_mv"] == pytest.approx(value, abs=1e-6)
+    f = figures(r.stdout)
+    assert f["offset_mv"] == pytest.approx(value, abs=1e-6)  # mid-scale's
+    assert f["offset_c64_mv"] == pytest.approx(value, abs=1e-6)
+    assert f["offset_c0_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert f["offset_c127_mv"] == pytest.approx(-0.3, abs=1e-6)
 
 
 def test_missing_offset_fails(tmp_path):
@@ -144,9 +159,47 @@ def test_missing_offset_fails(tmp_path):
     assert r.returncode != 0 and r.stdout == ""
 
 
-@pytest.mark.parametrize("text", ["", "offset_mv\n", "offset_mv x1.2\n", "offset_mv nan\n",
-                                  "offset_uv -1.8\n", "offset_mv -1.8 0.2\n",
-                                  "offset_mv -1.8\noffset_mv 2.0\n", "offset_mv 250\n"])
+@pytest.mark.parametrize("text", ["", "offset_mv\n", "offset_mv 0 x1.2\noffset_mv 64 1\noffset_mv 127 1\n",
+                                  "offset_mv 0 nan\noffset_mv 64 1\noffset_mv 127 1\n",
+                                  "offset_uv 0 -1.8\noffset_mv 64 1\noffset_mv 127 1\n",
+                                  "offset_mv 0 -1.8 0.2\noffset_mv 64 1\noffset_mv 127 1\n",
+                                  "offset_mv 0 -1.8\noffset_mv 0 2.0\noffset_mv 127 1\n",
+                                  "offset_mv 0 -1.8\noffset_mv 64 1\n",
+                                  "offset_mv 0 -1.8\noffset_mv 64 1\noffset_mv 100 1\n",
+                                  "offset_mv 0 250\noffset_mv 64 1\noffset_mv 127 1\n"])
 def test_garbled_offset_fails(tmp_path, text):
     r = run(make(tmp_path, "two_pole_pm76.txt", offset=text))
     assert r.returncode != 0 and r.stdout == ""
+
+
+@pytest.mark.parametrize("low,high", [(0, 127), (127, 0)])
+def test_worst_code_in_both_orders(tmp_path, low, high):
+    # the 45-degree loop at one end of the range, the 76-degree loop elsewhere
+    cases = {code: "two_pole_pm76.txt" for code in CODES}
+    cases[low] = "two_pole_pm45.txt"
+    r = run(make(tmp_path, cases=cases))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    _, pm45 = two_pole_exact(7.07e5)
+    _, pm76 = two_pole_exact(4.0e6)
+    assert f["pm_deg"] == pytest.approx(pm45, abs=1.0)
+    assert f[f"pm_c{low}_deg"] == pytest.approx(pm45, abs=1.0)
+    assert f[f"pm_c{high}_deg"] == pytest.approx(pm76, abs=1.0)
+    assert f["pm_c64_deg"] == pytest.approx(pm76, abs=1.0)
+    # ugf_hz is the lowest of the three: the 45-degree loop's 707 kHz crossing sits below 972 kHz
+    assert f["ugf_hz"] == pytest.approx(two_pole_exact(7.07e5)[0], rel=0.02)
+    assert f[f"ugf_c{high}_hz"] == pytest.approx(two_pole_exact(4.0e6)[0], rel=0.02)
+
+
+def test_missing_code_table_fails(tmp_path):
+    cases = {0: "two_pole_pm76.txt", 64: "two_pole_pm76.txt", 127: None}
+    r = run(make(tmp_path, cases=cases))
+    assert r.returncode != 0 and r.stdout == ""
+
+
+def test_gain_margin_only_when_every_code_has_one(tmp_path):
+    cases = {0: "three_pole_gm12.txt", 64: "three_pole_gm12.txt", 127: "two_pole_pm76.txt"}
+    r = run(make(tmp_path, cases=cases))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert "gm_db" not in f and "gm_c0_db" in f and "gm_c127_db" not in f

@@ -71,7 +71,8 @@ core_nodeset.inc, top_nodeset.inc, from the pin parameters pg0..pg6), set per co
 and reset; the whole-top sweep (linearity) also sets the bias loop live and the buffer near the
 code's ideal level. Then every op converges by Newton alone (core_dc tt: 128 codes in 79 s, no
 stepping; linearity tt: 128 codes, no stepping). linearity.py fails a sweep whose log shows any
-transient fallback started or failed, since a failed fallback still leaves a plot.
+transient fallback started or failed, since a failed fallback still leaves a plot. (The per-code
+nodesets have since given way to one guided dc sweep: "Linearity: fast_hot samples without a value".)
 
 ## Switches: channel length below the HV gate rating
 
@@ -115,36 +116,206 @@ put M1 in triode at code 0 at fast_hot (-15 mV, 70 dB): the pair was narrowed fo
 Stability bench, 20 samples: sigma 1.8 mV tt, 1.7 slow_cold, 2.5 fast_hot (scratch runs of the
 same deck at the other corners).
 
-## Buffer: wake replica switched off at LIVE delayed the bias's start-up
+## Buffer: the wake replica, switched at LIVE and then too small
 
-Seen in the startup bench (schematic) with the first wake replica (a full bias unit into a full
-output unit, cut off by a pMOS switch once LIVE): start_ns 976 ns at tt and 1453 ns at slow_cold
-(was 535/676 ns; row 1500 ns), equal to the LIVE delay. Cause: the switch's edge stepped the replica
-unit's drain and kicked PB, moving the bias's reference current past 2 % at LIVE. Fix: a quarter
-unit into a quarter output unit, always on (~1.3 uA at tt), no switch.
-Not yet fixed: with the quarter replica the code-0 wake's peak rose to 121/208/118 mV (tt/slow_cold/
-fast_hot, startup bench, schematic; was 9/7/15 mV). Its cause is not yet found.
+Seen in the startup bench (schematic), in two steps. First, a full replica unit (one bias unit into
+one output unit) cut off by a pMOS switch once LIVE: start_ns 976 ns at tt and 1453 ns at slow_cold
+(was 535/676 ns; row 1500 ns), equal to the LIVE delay. Cause: the switch's edge stepped the replica's
+drain and kicked PB, moving the bias's current past 2 % at LIVE. A quarter unit, always on (~1.3 uA
+at tt, no switch), mended the start-up but made the code-0 wake peak 121 / 208 / 118 mV at tt /
+slow_cold / fast_hot (case 3; it was 6 / 5 / 14 mV). Cause: the replica must charge N1, the seven
+output gates and Cc (~2.7 pF) to ~0.9 V before LIVE lets go, and a quarter unit takes ~2 us. Fix: a
+full bias unit into a full output unit, always on (~5 uA): wake0_peak_mv 8.5 / 6.3 / 14.4 mV,
+start-up 575 / 734 / 462 ns (startup bench, schematic, before the bias's units changed).
 
-## Buffer: code-0 wake jumped 120-210 mV with a quarter-size replica
+## Carry: the one-code step excursion followed the switch width (design review L4)
 
-Seen in the startup bench's case 3 (PD released with the input at code 0's level), schematic, all
-three corners, after the mirror became its own long device and the wake tie moved from D1 to a
-replica of the output unit: wake0_peak_mv 121 / 208 / 118 mV at tt / slow_cold / fast_hot (it was
-6 / 5 / 14). Cause: the replica was a quarter unit (~1.3 uA at tt); it had to charge N1, the seven
-output gates and Cc (~2.7 pF), to ~0.9 V before LIVE let go, which takes ~2 us. Fix: a full bias
-unit into a full output unit, always on (~5 uA): wake0_peak_mv 8.5 / 6.3 / 14.4 mV, start-up
-575 / 734 / 462 ns (startup bench, `signoff sim ... startup --samples 0`, schematic). The buffer
-now draws 52 uA at tt, 2 uA over the plan's 50 uA.
+Seen in the carry bench (benches/carry.sp, fast_hot) with the 1440 um switches of bits 6 and 5:
+64 -> 63 undershot its end by 1.91 mV, 63 -> 64 0.48 mV, bit 5 0.86 / 0.46 mV (the figures of the
+clean-clone ramp run, step for step). Cause: two parts, told apart by LAD's area against an ideal
+step at the falling gate's 0.8 V crossing (the buffer, ~100 ns, sees little more than that area):
+a part of the same sign for both directions, -175 mV ns at bit 6, and a part that changes sign
+with the direction, +124 mV ns on the up step. The first is charge: while both gates are low the
+rails P and Q of the switching bit (and every rail below, through the lower bits' on switches)
+float, and the falling gate has put its overlap and channel charge on them, so every leg sits
+~0.15-0.25 V low for the gap. The second is the ladder's own RC spread: leg 6 reaches LAD through
+one 2R, the legs below through the series chain, so at a carry leg 6's edge leads the rest (the
+design review's R2). Fix: both parts attacked separately (doc/attempts/step_glitch_stretch.md):
+a MIM cap at the midpoints of legs 6 and 5 evens the arrival (150 and 78 fF), and an ogl_comp
+per bit 6 and 5 puts complementary dummies on P and Q, driven by an inverter from each gate, so
+the charge that the falling gate leaves on the floating rail is taken back at once. Switches of
+bits 6 and 5 went to 40 units (800 um). Ramp bench, worst step: tt 0.073, slow_cold 0.058,
+fast_hot 0.114 mV (was 0.39, 0.32, 1.91).
 
-## Linearity: operating points at fast_hot that converge only by the transient fallback
+## Carry: a slower falling gate made the excursion worse
 
-Seen in the sign-off run at commit 23bc796 (linearity bench, schematic, 20 seeded mismatch samples
-at each corner): at fast_hot, samples 3, 5, 12 and 20 reached code 0 but failed the operating
-point of some later codes (from code 1 in sample 3: gmin and source stepping fail, then ngspice's
-transient operating point stops with "timestep too small"); each run went on code by code and was
-cut off after 30 minutes. tt and slow_cold converged in every sample, as did the other 16 fast_hot
-samples. A copy of the deck with nodesets moved toward fast_hot's own operating point converged no
-better and more slowly, ngspice's iteration limit raised to 1000 did not help, and a shunt of 1 TOhm on every node only moved sample 3's first failure from code 1 to code 2 (scratch runs, not kept). Cause: not found
-yet. Fix so far: the bench now stops at the first failed operating point (no codes.txt, no value)
-instead of running on; the rows dnl and inl (and the stretch offset row) stay on the pending list
-with the figures of the runs that converged.
+Seen in the carry bench at fast_hot with 640 um switches (output nMOS of drivers 6 and 5 cut from
+95 um to 30 um and 15 um, so the falling gate's edge is 3-6x slower): the same-sign area grew from
+-107 to -120 and -136 mV ns, the worst step from 0.51 to 0.65 and 0.81 mV. The idea was that a
+slow edge lets the channel charge leave through the 5 Ohm references while the switch is still on.
+Cause: the rail floats from the switch's own turn-off (near the rail's level plus Vt, 1.1-1.7 V)
+until the other gate turns on, and a slow fall stretches that time (gap 0.58 -> 0.73 ns); the
+floating rail's offset times that time is the area. Fix: none in this direction; kept the
+turn-off edge fast and compensated the charge instead.
+
+## Carry: rail decoupling did not help
+
+Seen in the carry bench at fast_hot (640 um switches, leg caps in place) with 2 pF from each of
+p6, q6, p5, q5 to VSS: the same-sign area went only from -107 to -94 mV ns (worst step 0.51 ->
+0.38 mV). Cause: the charge is shared with the rail's own capacitance at turn-off, so more rail
+capacitance takes more of it; the offset falls far more slowly than the capacitance grows, and
+each rail swap must also charge the added capacitance from the references. Fix: not kept.
+
+## Variant runs silently used ip/'s ogl_dpdt and ogl_driver
+
+Seen in the first runs of scratch variants whose ogl_dpdt had new ports and parameters
+(configurations pointing [library] schematic at a scratch copy of ip/): ngspice stopped with
+"Mismatch: 4 formal but 3 actual params" on every switch instance, after "redefinition of
+.subckt ogl_dpdt, ignored". Cause: the decks include ../ip/olegrayladder.sp, whose ogl_core.sp
+includes ip/ogl_driver.sp and ip/ogl_dpdt.sp; signoff drops only the listed cells (ogl_bias,
+ogl_core, ogl_buffer) from the deck, so the children from ip/ are defined first and the listed
+cell's own children are ignored. A variant that changed only a child's insides (not its ports)
+would have run on ip/'s copy with no error at all. Fix: every scratch variant renames its children
+(ogl_driver_x, ogl_dpdt_x, ogl_comp_x); the variants whose figures are recorded either renamed
+them or changed only ogl_core itself. The same trap holds for any schematic of ogl_core kept
+elsewhere; an extracted ogl_core is flat and is not affected.
+
+## DRC: the first drawing broke six kinds of rule
+
+Seen in `signoff run` of the scratch configuration, `--only drc`, on the first GDS (today's sizes
+then, 1440 um switches): NW.e1 (21), Cnt.g and Cnt.h (28 and 14), M2.c1 (189), M3.c1 and V2.c1
+(50 and 95), V2.a (14), TV1.a/b/d and TV2.a/b. Causes: the VDDH well enclosed its tie by 0.6 um
+where a tie inside thick oxide needs 0.62; the gate contacts of the 0.13 um LV devices were wider
+than a poly bar cut to the gate's width; risers stopped level with their cuts (no end cap);
+Metal2 bands ended short of the last drain column's cuts; two same-net risers 0.1 um apart each
+put a Via2 at the same track (overlapping cuts); the trunks' own TopVia1 and the rails' stacks
+both put cuts at the same places, and the reference pads' TopVia2 overlapped their runs'. Fix:
+the well 0.9 um around its tie, the poly and Metal1 bars 0.1 um past the end gates, risers 0.15 um
+past their cuts, bands to the last column, one cut per net and place, stacks that stop below a
+layer that carries its own cuts. The drawing's own check (layout/ogl_core.py refuses a plan where
+two nets touch or come closer than the layer's space) found the remaining shorts before DRC: a
+riser of pa on the same x as one of na where a pMOS and an nMOS of different drains shared a slot
+(they now have a slot each).
+
+## LVS: LAD unlabelled, a size typed wrong, the MIM plates on no net
+
+Seen in the scratch configuration's lvs: "port LAD lacks 2 rppd end" (the label sat 0.6 um past
+the end of the LAD track); XDRV1's first-stage nMOS W = 1.2 um in the layout against 1.125 um
+(the table held 1.2 for wn/8 = 9/8); after the leg capacitors came in, "port VSS lacks 2 cap_cmim
+bottom plate": the resistor row's VSS tracks, which the dummies and the plates' straps join, were
+tied to nothing (LVS had passed before because shorted dummies are dropped). Fix: the label at the
+middle of LAD's track; 1.125 um in the table; both VSS tracks up to the guard at both ends of the
+row.
+
+## Rails of bits 6 and 5 at 1.4 Ohm
+
+Seen in layout/wire_r.py on the first drawing of the decided sizes: p6 1.42 Ohm, q6 1.39 Ohm from
+a drain block of bit 6 to the source block of bit 5 at the other end of the row (the design
+review's sensitivity makes that about 0.034 LSB of superposition). Cause: blocks in the order
+XMAP XMBP XMBQ XMAQ put the on pair of a code up to the whole row apart, and each block reached
+its rail through 0.7 um Metal3 columns only (0.43 Ohm a block). Fix: the order XMBP XMAP XMAQ XMBQ
+(neighbours share a rail), 1.1 um columns with a Metal4 copy over the row, 8 um rails with
+TopMetal2 beside the bundle: p6 0.53 Ohm, q6 0.57 Ohm (doc/wire-resistance.md).
+
+## Magic's junction lump on the compensation dummies
+
+Seen in build/extracted/ogl_core.spice: one finger of each dummy (source and drain on one rail)
+carries as = 702 pm2 and ps = 6.18 mm on p6 (q6 alike, p5 and q5 525 pm2), the rest as = 0,
+while the rail's real diffusion is about 720 pm2 in all; summed as written, the merged dummy would
+carry a second copy of the whole rail's junction (some 1 pF on p6). Cause: with source and drain
+on the same net Magic puts the net's remaining diffusion area and perimeter on one terminal.
+Fix: layout/merge_fingers.py writes a device whose source and drain are one net without junction
+values, so the kit's model estimates them from w and ng (79 pm2 against 72 pm2 drawn for a dummy
+of 10 units); a test case holds the lump.
+
+## Operating point lost with micro-Ohm links in the wire-resistance copy
+
+Seen in core_dc at tt on the first copy with wire resistance (build/scratch/layout/ipr): dynamic
+and true gmin stepping and source stepping failed ("singular matrix" at th1 and an rppd internal
+node), then the transient fallback failed. Cause: the copy joined nodes at the same place with
+1 uOhm resistors (10^6 S against the ladder's 10^-4), which leaves Newton's matrix nearly
+singular. Fix: no link below 1 mOhm; the copy then converges by Newton alone at every code.
+
+## Switches: bits 1 and 0 past their budget at the hot, 3.0 V crossing
+
+Seen by the review of the core's change (switch_ron bench, ff, 110 C, 3.0 V, passives bcs,
+schematic): the smallest budget/Ron 0.844 against the row's 1.0, bits 1 and 0 binding (115.5 Ohm
+against R/93.75 = 97.5 Ohm, 231 Ohm against 195 Ohm); bits 6 to 2 held 1.055. Cause: halving from
+bit 2's five units gives 2.5 and 1.25, which were rounded down to 2 and 1, and the budget of the
+three corners alone left 1.21 at fast_hot. Fix: bits 1 and 0 at 3 and 2 units (drivers 21u/9u and
+14u/6u): 1.055 at that crossing, 1.042 at ss, 110 C, 3.0 V (switch_ron, `signoff sim` with
+`--at temp=110`); the row switch_ron_budget_hot_3v0 keeps the case.
+
+## Linearity: fast_hot samples without a value (design review L1)
+
+Seen in the sign-off run at commit 23bc796 (linearity bench, 20 seeded samples a corner): fast_hot
+samples 3, 5, 12 and 20 failed an operating point and gave no DNL, INL or offset; each run took
+~80 s when it converged (core_dc 61 s at tt), 0.38 s of every code in `reset`. Cause: every code's
+op started from nodesets, the bias loop's at typical values; from there Newton ran the buffer away
+at fast_hot. Found on the way, in scratch decks (not kept):
+- An op without reset does not start from the last solution: ngspice begins every op afresh
+  (the same 38 iterations twice in a row at fast_hot). Only a dc sweep carries each point's
+  solution to the next.
+- A dc sweep over the codes fails where a driver's latches must flip, and where bit 6's or bit 5's
+  pair swaps every rail below it (slow_cold, code 31 -> 32): guiding the latches alone was not enough.
+- `{kk+1}` inside a B source is expanded as `(kk) + 1` without the outer brackets: the code was
+  off by one and every failure seen with it was that. B sources here take only single parameters.
+- An operating point with every supply at 0 V (a start-up transient ramping from 0) is near
+  singular: it needed gmin stepping, and at slow_cold sample 17 the ramp itself stopped with
+  "timestep too small" at 0.56 us.
+- `.nodeset` (and `.ic`) on a node the netlist does not have is only a warning, unless its value is
+  a `{...}` expression and another entry follows on the line: then "nodeset syntax error" voids the
+  run. The extracted core names a driver's nodes xdrv0_x, not xdrv0.x, so inc/top_nodeset.inc and
+  inc/core_nodeset.inc void every run on the extracted core.
+Fix: one dc sweep of 256 points (benches/inc/dc_sweep.inc): code B at s = 2B with guides on (1 S
+toward each latch node's side from its Gray pin, and toward each rail's reference from the binary
+bits), then at s = 2B + 1 free, the recorded point; every guide reads s itself and is a 1 GOhm leak
+when off, so an absent node (the other name's guides) stays defined. The linearity bench first runs
+a 2.5 us transient from power-down at code 0 (one solution: PD high, held by `.ic` during that
+operating point only) and releases PD at 50 ns; the sweep's first point is guided to the
+transient's last bias and buffer values, this corner's and sample's own. No nodesets remain in
+either deck. Shown: all 60 linearity runs give values, on the extracted core (schematic bias and
+buffer): DNL at most 0.194 LSB (fast_hot sample 11), INL at most 0.140 LSB, offset_stretch within
++-9.9 mV at 3 sigma; none fell back to a transient, 16 of 60 needed gmin or source stepping in the
+start-up transient's power-down operating point (none in a sweep). Same sample, old and new bench
+(tt, sample 7, schematic): DNL 0.150031 and 0.150046 LSB, every code within 20 uV (0.004 LSB).
+Time: 9.6 s against 93 s for that run; fast_hot sample 3 12.5 s and slow_cold sample 20 (with
+gmin stepping) 23 s on the extracted core, ngspice alone; core_dc at tt 7.4 s on the extracted
+core (was 61 s), 7 s on the schematic.
+
+## Bias: with VDDL absent the PD shifter read "active" (design review L2)
+
+Seen in the review's run (tt, VDDH ramped to 3.3 V, VDDL at 0, OUT started at 1.0 V): PDH and PDHB
+at 0, OUT fell to 0.04 V. The new vddl_late bench shows the same with the old shifter (tt, scratch
+copy): OUT 144 mV from VREFL, PDH at 0, VDDH drawing 65 uA. Cause: the shifter was an ogl_driver,
+whose NOR pair puts both outputs low when neither input pull-down is on; PDHB = 0 held PB at VDDH
+(bias off) while PDH = 0 opened the clamps. Fix: ogl_bias draws its own shifter (ogl_pdshift):
+ogl_driver's level shifter, a weak always-on pMOS pull-up on y (0.5/40 um, ~1 uA at typical against
+the active pull-down's hundreds of uA) and outputs from y alone, so without VDDL y rises and PDH
+reads power-down. vddl_late bench (`signoff sim ... vddl_late`): OUT within 0.0000006 / 0.0000003 /
+0.000065 mV of VREFL at tt / slow_cold / fast_hot, PDH at VDDH throughout, VDDH 0.01-0.04 uA.
+
+## Buffer: tail in triode at fast_hot, 3.0 V, code 127 (design review L3)
+
+Seen in a scratch op of bias and buffer (ff, 110 C, 3.0 V, input 1.098 V): the tail unit had
+0.346 V against a Vdsat of 0.564 V, its current 13.8 uA at code 127 against 16.9 uA at code 0.
+Cause: 3.0 V - 1.098 V leaves 1.90 V for the tail, I*RS (0.37 V) and the pair's Vsg (1.18 V).
+Tried (scratch ops, same corner): wider mirror units alone raise the tail current back and with
+it I*RS and Vsg (12/2 um: 0.25 V against 0.35 V); RS shorter and the pair wider each help, but a
+pair of 30 or 40 um leaves M1 only 0.08-0.11 V out of triode at code 0; 12/2 um units slowed the
+bias's start-up to 1.10 us at tt and 1.56 us at slow_cold (PB's gate load tripled) and the code-0
+wake jumped 190-560 mV. Fix: every pMOS mirror unit 6/1 um (W/L 6, less gate area than 4/2 um),
+RS 6/100 um, Cc 1.4 pF to keep the phase margin: tail 0.13 V above Vdsat, its current within 1.8 %
+from code 0 to 127; M1 0.16 V out of triode at code 0; start-up 364/488/278 ns and code-0 wake
+peak 7.2/5.6/21.5 mV at tt/slow_cold/fast_hot (startup bench); phase margin 70.0 deg worst
+(fast_hot, 3.0 V, code 127) over the three codes and supplies at every corner.
+
+## Power: the window near code 127 was not the worst
+
+The review asked for a second power window near code 127, taking VREFH's current to be 52.4 uA
+there. A first cut of that window (walking 126..118 after a direct load to 127; power bench, tt)
+gave 272.4 uW against the lo window's 278.0 uW, VREFH 34.5 uW. Cause: VREFH's current is lowest at
+the two ends (12.5 uA at codes 0 and 127, core_dc at tt) and highest at codes 42 and 85 (52.3 uA),
+where half the legs sit on each rail. Fix: the second window walks 39..46 after a direct load to
+38: 292.2 uW (VREFH 53.8 uW), the row's figure; power.py checks that each window's OUT lies at its
+codes.

@@ -1,7 +1,8 @@
 # Unit-resistance study (design review R2-R4)
 
-What was run: the ru_study bench (benches/ru_study.sp, post measure/ru_study.py; `make ru-study`),
-schematic, tt corner (tt models, 3.3 V, 27 C, VDDL 1.2 V), no mismatch. For each unit the whole
+What was run: the ru_study bench (benches/ru_study.sp, post measure/ru_study.py, `make ru-study`, as
+they stood at commit 9c6daa9), on the first-cut core with its 1440 um switches and without the leg
+delay capacitors or the charge compensation that the core has now; schematic, tt corner (tt models, 3.3 V, 27 C, VDDL 1.2 V), no mismatch. For each unit the whole
 circuit of the top (bias, core, buffer into 5 pF) with the core's unit and switches set by
 parameters, references through 5 Ohm each:
 
@@ -51,3 +52,7 @@ The unbuffered spike also shows as a reference bounce: at 10 kOhm VREFL moves by
 VREFH by ~95 mV for well under a nanosecond through their 5 Ohm (tens of mA of switch channel
 charge; a look at one 63 -> 64 -> 63 run of the whole top, tt, outside the benches). A real
 reference buffer must take that charge; the datasheet should state it.
+
+The bench was retired when the core's switches became whole units and gained their compensation
+(the core's design note): its parameters no longer exist in ogl_core. The choice of 10 kOhm stands;
+the carry bench (benches/carry.sp, `make carry`) measures the carry on the core as it is.
