@@ -8,7 +8,7 @@ PY    := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM   := signoff sim signoff/olegrayladder.toml
 
-.PHONY: all venv rtl stepper-cells test ramp carry stepper-cases signoff signoff-models signoff-core clean
+.PHONY: all venv rtl stepper-cells test ramp carry crossings stepper-cases signoff signoff-models signoff-core clean
 all: venv rtl
 
 # Python for the measurements: numpy, scipy, matplotlib, pytest (requirements.txt)
@@ -58,6 +58,12 @@ ramp: venv rtl
 # the worst one-code steps only (carry bench, a study: doc/excursion.md), at the three corners
 carry: venv rtl extracted
 	signoff sim benches/studies.toml carry --samples 0
+
+# each block's shortest bench once at the crossings of the ranges (outside CI; doc/crossings.md)
+CROSSINGS := ss_cold_3v6,ss_cold_bcs,ss_cold_3v6_bcs,ff_hot_3v0,ff_hot_wcs,ff_hot_3v0_wcs
+crossings: venv rtl extracted
+	signoff sim benches/crossings.toml startup stability vddl_late core_dc driver switch_ron settling \
+	  --corner $(CROSSINGS) --samples 0 -j 6 | tee build/crossings.txt
 
 # The project's sign-off, whole, on each configuration (as CI runs it)
 signoff: signoff-models signoff-core

@@ -11,10 +11,11 @@ VDDLC vddlc 0 PWL(0 0 1u {vddl})
 VINC insc 0 PWL(0 0 2.5u 0 2.5002u {vddl} 4u {vddl} 4.0002u 0)
 RINC insc inac 200
 XBINC inc inac vddlc 0 sg13g2_buf_2
-XDRVC vddhc vddlc 0 inc ctlc ctlbc ogl_driver wp=280u wn=120u
-XCWCC ctlc 0 cparasitic c=5f
-XCWBC ctlbc 0 cparasitic c=5f
-XSWC vrefl vrefh ctlc ctlbc pc qc 0 ogl_dpdt w=800u l=0.6u ng=80
+XDRVC vddhc vddlc 0 inc ctlc ctlbc ogl_driver wp=336u wn=144u
+* gate lines: bit 6's drawn ctl6 and ctlb6 carry 520 fF of wiring each (extracted)
+XCWCC ctlc 0 cparasitic c=520f
+XCWBC ctlbc 0 cparasitic c=520f
+XSWC vrefl vrefh ctlc ctlbc pc qc 0 ogl_dpdt w=960u l=0.6u ng=96
 XCMPC ctlc ctlbc pc qc vddhc 0 ogl_comp
 XRPC1 pc pc1 0 rppd w=2u l=77u
 XRPC2 pc1 nlad 0 rppd w=2u l=77u
@@ -27,10 +28,10 @@ VDDLX vddlx 0 PWL(0 0 1u 1.08)
 VINX insx 0 PWL(0 0 2.5u 0 2.5002u 1.08 4u 1.08 4.0002u 0)
 RINX insx inax 200
 XBINX inx inax vddlx 0 sg13g2_buf_2
-XDRVX vddhx vddlx 0 inx ctlx ctlbx ogl_driver wp=280u wn=120u
-XCWCX ctlx 0 cparasitic c=5f
-XCWBX ctlbx 0 cparasitic c=5f
-XSWX vrefl vrefh ctlx ctlbx px qx 0 ogl_dpdt w=800u l=0.6u ng=80
+XDRVX vddhx vddlx 0 inx ctlx ctlbx ogl_driver wp=336u wn=144u
+XCWCX ctlx 0 cparasitic c=520f
+XCWBX ctlbx 0 cparasitic c=520f
+XSWX vrefl vrefh ctlx ctlbx px qx 0 ogl_dpdt w=960u l=0.6u ng=96
 XCMPX ctlx ctlbx px qx vddhx 0 ogl_comp
 XRPX1 px px1 0 rppd w=2u l=77u
 XRPX2 px1 nlad 0 rppd w=2u l=77u
@@ -43,20 +44,20 @@ VDDLO vddlo 0 PWL(0 0 4u 0 5u {vddl} 7u {vddl} 8u 0)
 EINH insh 0 vddlo 0 1
 RINH insh inah 200
 XBINH inh inah vddlo 0 sg13g2_buf_2
-XDRVH vddho vddlo 0 inh ctlh ctlbh ogl_driver wp=280u wn=120u
-XCWCH ctlh 0 cparasitic c=5f
-XCWBH ctlbh 0 cparasitic c=5f
-XSWH vrefl vrefh ctlh ctlbh ph qh 0 ogl_dpdt w=800u l=0.6u ng=80
+XDRVH vddho vddlo 0 inh ctlh ctlbh ogl_driver wp=336u wn=144u
+XCWCH ctlh 0 cparasitic c=520f
+XCWBH ctlbh 0 cparasitic c=520f
+XSWH vrefl vrefh ctlh ctlbh ph qh 0 ogl_dpdt w=960u l=0.6u ng=96
 XCMPH ctlh ctlbh ph qh vddho 0 ogl_comp
 XRPH ph nlad 0 rppd w=2u l=154u
 XRQH qh nlad 0 rppd w=2u l=154u
 VINL insl 0 0
 RINL insl inal 200
 XBINL inl inal vddlo 0 sg13g2_buf_2
-XDRVL vddho vddlo 0 inl ctll ctlbl ogl_driver wp=280u wn=120u
-XCWCL ctll 0 cparasitic c=5f
-XCWBL ctlbl 0 cparasitic c=5f
-XSWL vrefl vrefh ctll ctlbl pl ql 0 ogl_dpdt w=800u l=0.6u ng=80
+XDRVL vddho vddlo 0 inl ctll ctlbl ogl_driver wp=336u wn=144u
+XCWCL ctll 0 cparasitic c=520f
+XCWBL ctlbl 0 cparasitic c=520f
+XSWL vrefl vrefh ctll ctlbl pl ql 0 ogl_dpdt w=960u l=0.6u ng=96
 XCMPL ctll ctlbl pl ql vddho 0 ogl_comp
 XRPL pl nlad 0 rppd w=2u l=154u
 XRQL ql nlad 0 rppd w=2u l=154u

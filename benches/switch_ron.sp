@@ -3,12 +3,12 @@
 * 1.1 V, the least overdrive) with 1 mV across
 VDDH vg 0 {vdd}
 VS s 0 1.1
-XM6 d6 vg s 0 sg13_hv_nmos w=800u l=0.6u ng=80
-XM5 d5 vg s 0 sg13_hv_nmos w=800u l=0.6u ng=80
-XM4 d4 vg s 0 sg13_hv_nmos w=400u l=0.6u ng=40
-XM3 d3 vg s 0 sg13_hv_nmos w=200u l=0.6u ng=20
-XM2 d2 vg s 0 sg13_hv_nmos w=100u l=0.6u ng=10
-XM1 d1 vg s 0 sg13_hv_nmos w=60u l=0.6u ng=6
+XM6 d6 vg s 0 sg13_hv_nmos w=960u l=0.6u ng=96
+XM5 d5 vg s 0 sg13_hv_nmos w=960u l=0.6u ng=96
+XM4 d4 vg s 0 sg13_hv_nmos w=480u l=0.6u ng=48
+XM3 d3 vg s 0 sg13_hv_nmos w=240u l=0.6u ng=24
+XM2 d2 vg s 0 sg13_hv_nmos w=120u l=0.6u ng=12
+XM1 d1 vg s 0 sg13_hv_nmos w=80u l=0.6u ng=8
 XM0 d0 vg s 0 sg13_hv_nmos w=40u l=0.6u ng=4
 VD6 d6 s 1m
 VD5 d5 s 1m

@@ -10,25 +10,25 @@
 * --- drivers: output stage sized to its switches' gates (2 switches per output): wp = 0.35 um and
 * wn = 0.15 um per um of switch, for a 1.2 -> 2.2 V turn-on edge within 0.3 ns at the slow corner;
 * floored at 12u/5u so every output finger stays >= 1.5 um
-XDRV6 VDDH VDDL VSS G6 ctl6 ctlb6 ogl_driver wp=280u wn=120u
-XDRV5 VDDH VDDL VSS G5 ctl5 ctlb5 ogl_driver wp=280u wn=120u
-XDRV4 VDDH VDDL VSS G4 ctl4 ctlb4 ogl_driver wp=140u wn=60u
-XDRV3 VDDH VDDL VSS G3 ctl3 ctlb3 ogl_driver wp=70u wn=30u
-XDRV2 VDDH VDDL VSS G2 ctl2 ctlb2 ogl_driver wp=35u wn=15u
-XDRV1 VDDH VDDL VSS G1 ctl1 ctlb1 ogl_driver wp=21u wn=9u
+XDRV6 VDDH VDDL VSS G6 ctl6 ctlb6 ogl_driver wp=336u wn=144u
+XDRV5 VDDH VDDL VSS G5 ctl5 ctlb5 ogl_driver wp=336u wn=144u
+XDRV4 VDDH VDDL VSS G4 ctl4 ctlb4 ogl_driver wp=168u wn=72u
+XDRV3 VDDH VDDL VSS G3 ctl3 ctlb3 ogl_driver wp=84u wn=36u
+XDRV2 VDDH VDDL VSS G2 ctl2 ctlb2 ogl_driver wp=42u wn=18u
+XDRV1 VDDH VDDL VSS G1 ctl1 ctlb1 ogl_driver wp=28u wn=12u
 XDRV0 VDDH VDDL VSS G0 ctl0 ctlb0 ogl_driver wp=14u wn=6u
 
 * --- DPDT switches, A B CTL CTLB P Q: whole units of 20 um (two 10 um fingers), L = 0.6 um.
 * bits 6 and 5: 40 units, within R/1500 at every corner and crossing (ff, 110 C, 3.0 V binds),
 * room for the drawn straps' resistance in the switch-only DNL
-XSW6 VREFL VREFH ctl6 ctlb6 p6 q6 VSS ogl_dpdt w=800u l=0.6u ng=80
-XSW5 p6 q6 ctl5 ctlb5 p5 q5 VSS ogl_dpdt w=800u l=0.6u ng=80
+XSW6 VREFL VREFH ctl6 ctlb6 p6 q6 VSS ogl_dpdt w=960u l=0.6u ng=96
+XSW5 p6 q6 ctl5 ctlb5 p5 q5 VSS ogl_dpdt w=960u l=0.6u ng=96
 * bits 4 to 2: half the units of the bit above, as their budgets double; bits 1 and 0: 3 and 2
 * units (half of 5 rounded up, and again), within R/94 and R/47 at that crossing too
-XSW4 p5 q5 ctl4 ctlb4 p4 q4 VSS ogl_dpdt w=400u l=0.6u ng=40
-XSW3 p4 q4 ctl3 ctlb3 p3 q3 VSS ogl_dpdt w=200u l=0.6u ng=20
-XSW2 p3 q3 ctl2 ctlb2 p2 q2 VSS ogl_dpdt w=100u l=0.6u ng=10
-XSW1 p2 q2 ctl1 ctlb1 p1 q1 VSS ogl_dpdt w=60u l=0.6u ng=6
+XSW4 p5 q5 ctl4 ctlb4 p4 q4 VSS ogl_dpdt w=480u l=0.6u ng=48
+XSW3 p4 q4 ctl3 ctlb3 p3 q3 VSS ogl_dpdt w=240u l=0.6u ng=24
+XSW2 p3 q3 ctl2 ctlb2 p2 q2 VSS ogl_dpdt w=120u l=0.6u ng=12
+XSW1 p2 q2 ctl1 ctlb1 p1 q1 VSS ogl_dpdt w=80u l=0.6u ng=8
 * bit 0's second pole (q0) feeds nothing: kept so every bit loads its driver and rails alike
 XSW0 p1 q1 ctl0 ctlb0 p0 q0 VSS ogl_dpdt w=40u l=0.6u ng=4
 

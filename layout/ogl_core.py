@@ -13,7 +13,7 @@ import math
 
 # switch unit: one sg13_hv_nmos; each of a bit's four switch devices is a whole number of units
 UNIT = dict(w=20.0, l=0.6, ng=2)
-UNITS = {6: 40, 5: 40, 4: 20, 3: 10, 2: 5, 1: 3, 0: 2}
+UNITS = {6: 48, 5: 48, 4: 24, 3: 12, 2: 6, 1: 4, 0: 2}
 # drawing only: unit rows of each switch device's block (its columns are UNITS / ROWS)
 ROWS = {6: 4, 5: 4, 4: 2, 3: 2, 2: 1, 1: 1, 0: 1}
 
@@ -44,23 +44,23 @@ DRIVER = {
 # driver output inverters per bit: first stage pMOS, nMOS, second stage pMOS, nMOS widths
 # (lengths 0.5 / 0.6 um); the first stage drives ia/ib, the second CTL/CTLB
 DRIVER_OUT = {
-    6: (35.0, 15.0, 280.0, 120.0),
-    5: (35.0, 15.0, 280.0, 120.0),
-    4: (17.5, 7.5, 140.0, 60.0),
-    3: (8.75, 3.75, 70.0, 30.0),
-    2: (4.375, 1.875, 35.0, 15.0),
-    1: (2.625, 1.125, 21.0, 9.0),
+    6: (42.0, 18.0, 336.0, 144.0),
+    5: (42.0, 18.0, 336.0, 144.0),
+    4: (21.0, 9.0, 168.0, 72.0),
+    3: (10.5, 4.5, 84.0, 36.0),
+    2: (5.25, 2.25, 42.0, 18.0),
+    1: (3.5, 1.5, 28.0, 12.0),
     0: (1.75, 0.75, 14.0, 6.0),
 }
 # charge compensation (ogl_comp) of bits 6 and 5: two inverters beside the driver, and four
 # dummy blocks of units (source = drain = the rail) in the switch row
 COMP_BITS = [6, 5]
 COMP = {
-    "XMNBP": ("phv", 50.0, 0.5, 4, "ctlbn", "CTLB", "VDDH"), "XMNBN": ("nhv", 20.0, 0.6, 2, "ctlbn", "CTLB", "VSS"),
-    "XMNCP": ("phv", 50.0, 0.5, 4, "ctln", "CTL", "VDDH"), "XMNCN": ("nhv", 20.0, 0.6, 2, "ctln", "CTL", "VSS"),
+    "XMNBP": ("phv", 60.0, 0.5, 4, "ctlbn", "CTLB", "VDDH"), "XMNBN": ("nhv", 24.0, 0.6, 2, "ctlbn", "CTLB", "VSS"),
+    "XMNCP": ("phv", 60.0, 0.5, 4, "ctln", "CTL", "VDDH"), "XMNCN": ("nhv", 24.0, 0.6, 2, "ctln", "CTL", "VSS"),
 }
 COMP_DUMMY = {"XDPB": ("P", "ctlbn"), "XDPC": ("P", "ctln"), "XDQB": ("Q", "ctlbn"), "XDQC": ("Q", "ctln")}
-COMP_UNITS, COMP_ROWS = 10, 2
+COMP_UNITS, COMP_ROWS = 12, 2
 BITS = [6, 5, 4, 3, 2, 1, 0]
 
 # ---------------------------------------------------------------------------------------------

@@ -116,4 +116,4 @@ Cases c (the corner's supplies) and x (VDDH 3.6 V against VDDL 1.08 V at the cor
 temperature): IN rises at 2.5 us and falls at 4 us. Cases h and l (supply order): VDDH up over
 0..1 us while VDDL stays at 0, VDDL up over 4..5 us and down over 7..8 us, input high or low. The load
 of each: one 40-unit DPDT with its ogl_comp on the references, P and Q each into 2R to a 0.8 V
-node, 5 fF of wire on each gate net.
+node, and the drawn gate line's wiring, 520 fF (extracted, bit 6), on each gate net.

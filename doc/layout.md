@@ -3,29 +3,28 @@
 ogl_core's ladder, switches, compensation and drivers are drawn by one script, layout/ogl_core.py
 (KLayout, the kit's parameterised cells of SG13_dev placed one at a time, straight runs on a grid
 between them; no router). `make layout` writes build/gds/ogl_core.gds and the picture
-doc/layout-ogl_core.png, then measures LU.b and the wide-metal spaces on the GDS with the
-project's own script (layout/rules.py). Every size is in one table at the top of the script; the
+doc/layout-ogl_core.png; `make rules` measures LU.b and the wide-metal spaces on the GDS with the
+project's own script (measure/rules.py). Every size is in one table at the top of the script; the
 drawing follows it. The sizes drawn are those of ip/ogl_core.sp, ip/ogl_dpdt.sp, ip/ogl_driver.sp
-and ip/ogl_comp.sp as the core's sizing of 2026-12-25 07:05 UTC left them (unit 20 um / 0.6 um,
-two fingers; bits 6..0 at 40, 40, 20, 10, 5, 2, 1 units per device; compensation on bits 6 and 5;
-leg capacitors on m6 and m5).
+and ip/ogl_comp.sp (unit 20 um / 0.6 um, two fingers; bits 6..0 at 48, 48, 24, 12, 6, 4, 2 units
+per device; compensation of 12 units a dummy on bits 6 and 5; leg capacitors on m6 and m5).
 
 ![ogl_core](layout-ogl_core.png)
 
-Size: 399.6 um x 584.1 um (signoff's figure ogl_core.area_um2 = 2.40e5 um2).
+Size: 447.0 um x 584.1 um (signoff's figure ogl_core.area_um2 = 2.68e5 um2).
 
 ## Floorplan
 
 From the top down: the reference rails, then for each bit from 6 to 0 a stripe holding its driver
 on the left and its switch row to the right, with a gap of rails between stripes; a VSS guard; the
-resistor row. The switch rows are centred on one axis (x = 281.2 um), so the middle of every rail
+resistor row. The switch rows are centred on one axis, so the middle of every rail
 lies on it, and a bundle of nine TopMetal2 runs (VREFL, p6 ... p0, VREFH) comes down that axis to
 the resistor row.
 
 | y (um) | what |
 |---|---|
 | 439.5 .. 458.5 | gap 7: VREFL (upper) and VREFH (lower) rails, the reference pads and their labels at the middle |
-| 390.5 .. 439.5 | bit 6: driver (x 20 .. 155), switch row (x 165.8 .. 396.7) |
+| 390.5 .. 439.5 | bit 6: driver on the left, switch row to its right |
 | 371.5 .. 390.5 | gap 6: p6 and q6 |
 | 322.5 .. 371.5 | bit 5, then gap 5 (p5, q5) |
 | 261.8 .. 303.5 | bit 4, then gap 4 |
@@ -38,25 +37,25 @@ the resistor row.
 
 Left of the drivers: the vertical trunks VDDH (Metal5 + TopMetal1, x 3 .. 9), VSS (Metal4, x 11 .. 14)
 and VDDL (Metal4, x 16 .. 18), with the ports' labels at their top ends; right of the rows a VSS
-trunk (Metal2 + Metal3, x 399.6 .. 401.6) that every substrate tie of the rows runs to.
+trunk (Metal2 + Metal3) that every substrate tie of the rows runs to.
 
 ## Switch rows
 
 The unit is one sg13_hv_nmos PCell, w = 20 um, l = 0.6 um, ng = 2 (two 10 um fingers, drain in the
 middle). Units sit at a pitch of 2.96 um in x and 10.9 um in y; a substrate tie row (ptap1) runs
 below the first unit row, after every second one and above the last, so every N+ point is within
-11.75 um of a tie (layout/rules.py; LU.b allows 20 um).
+10.75 um of a tie (measure/rules.py on the GDS; LU.b allows 20 um).
 
 Each of a bit's four switch devices is one block of units, columns x rows:
 
 | bit | units per device | block (columns x rows) | compensation dummies (bits 6, 5) |
 |---|---|---|---|
-| 6, 5 | 40 | 10 x 4 | four blocks of 10 units, 5 x 2 |
-| 4 | 20 | 10 x 2 | |
-| 3 | 10 | 5 x 2 | |
-| 2 | 5 | 5 x 1 | |
-| 1 | 2 | 2 x 1 | |
-| 0 | 1 | 1 x 1 | |
+| 6, 5 | 48 | 12 x 4 | four blocks of 12 units, 6 x 2 |
+| 4 | 24 | 12 x 2 | |
+| 3 | 12 | 6 x 2 | |
+| 2 | 6 | 6 x 1 | |
+| 1 | 4 | 4 x 1 | |
+| 0 | 2 | 2 x 1 | |
 
 Order in a row, left to right: XDPB XDPC (dummies on P) | XMBP XMAP XMAQ XMBQ | XDQB XDQC
 (dummies on Q). Neighbours share a rail (XMBP and XMAP drain to P, XMAP and XMAQ take A, XMAQ and
@@ -135,55 +134,45 @@ m6 and m5 on the lower channel, bottom plate (Metal5) to the lower VSS track.
 | VDDH | TopMetal1 + Metal5 trunk, Metal1 + Metal2 rails |
 | VSS | Metal4 trunk (left), Metal2 + Metal3 trunk (right), guard, ties |
 
-The wide-metal spaces are kept (layout/rules.py finds none closer than Metal1 0.22 um beside lines
+The wide-metal spaces are kept (measure/rules.py finds none closer than Metal1 0.22 um beside lines
 wider than 0.3 um, Metal2-5 0.24 um beside 0.39 um and 0.6 um beside 10 um over 10 um, TopMetal2
 5 um beside 5 um over 50 um): the rails' TopMetal2 is 5 um so its 2 um spaces stand.
 
-## Checks (build/scratch/layout/core.toml: signoff/ogl_core.limits.toml with this layout and the schematic without its wire loads)
+## Checks
+
+signoff/ogl_core.toml, `signoff run ... --only drc,lvs,pex` on this drawing (run folder
+build/scratch/me/dl48), and `make rules`:
 
 | check | result |
 |---|---|
 | drc (the kit's KLayout deck) | no violation |
-| lvs (Magic, netgen) | 244 devices and 13 ports match |
-| pex | 10,921 fF of wiring (ogl_core.wiring_fF) |
-| layout/rules.py | LU.b worst 11.75 um (limit 20); no wide-metal space broken |
+| lvs (Magic, netgen) | 212 transistors, 30 rppd, 2 MIM and 13 ports match |
+| pex | 12,783 fF of wiring |
+| measure/rules.py | LU.b worst 10.75 um (limit 20); the smallest space beside a wide line 0.06 um above its rule |
 
 Gate nets against ladder nodes in the extraction (cthresh 0): no coupling capacitance at all
-between ctl*, ctlb*, ctln, ctlbn and LAD, n*, m*, th*, tl*. LAD carries 3.7 fF of wiring (1.3 fF to
-VSS, 1.2 fF to p5). The rails carry far more than the schematic's estimates: p6 1.90 pF, q6 1.83 pF,
-p5 1.51 pF, q5 1.45 pF (about 0.35 pF each to the neighbouring rails through the columns), VREFH
-0.98 pF, VREFL 0.99 pF; the gate lines ctl6 0.44 pF, ctlb6 0.44 pF (44 fF of it to each of VREFH,
-VREFL, p6 and q6, even on P and Q), ctl0 73 fF.
+between ctl*, ctlb*, ctln, ctlbn and LAD, n*, m*, th*, tl*. LAD carries 4 fF of wiring. The rails
+carry far more than the schematic's old estimates: p6 2.26 pF, q6 2.20 pF (about a third of it to the
+neighbouring rails through the columns); the gate lines ctl6 and ctlb6 0.52 pF each, which the
+driver bench now carries on bit 6's gates.
 
 ## The extracted netlist
 
-`make extracted` runs `signoff extract` (Magic, one card per finger: 1,678 cards, 1,646 of them MOS
-fingers) and layout/merge_fingers.py, which merges each device's parallel fingers into one card with
-ng, the summed w and the summed drawn as, ad, ps, pd: 244 cards (212 MOS, 30 rppd, 2 MIM) and
-1,194 capacitors, in build/pex/ogl_core.spice. A device whose source and drain are one net (the
-compensation dummies) is written without junction values (see the design failures). On a piece of
-the extraction the merged card and its fingers give the same on current in ngspice (2.0709 mA) and
-a drain capacitance within 1.7 % (88.7 against 87.2 fF; tests/test_merge_fingers.py).
+`make extracted` runs `signoff extract` on layout/magic.toml (Magic, one card per finger: 1,976
+cards, 1,944 of them MOS fingers) and layout/merge_fingers.py, which merges each device's parallel
+fingers into one card with ng, the summed w and the summed drawn as, ad, ps, pd: 244 cards (212 MOS,
+30 rppd, 2 MIM) and 1,194 capacitors, in build/pex/ogl_core.spice, which both sign-off
+configurations name as ogl_core's `extracted` netlist. A device whose source and drain are one net
+(the compensation dummies) is written without junction values (see the design failures). On a piece
+of the extraction the merged card and its fingers give the same on current in ngspice (2.0709 mA)
+and a drain capacitance within 1.7 % (88.7 against 87.2 fF; tests/test_merge_fingers.py). A copy of
+the core with each finger its own device took 20 times longer an operating point, which CI's sweeps
+can't afford.
 
-core_dc at tt, no mismatch (scratch configuration build/scratch/layout/core_pex.toml with
-`extracted = "build/pex/ogl_core.spice"`): 27.6 s on benches/core_dc.sp as it stood at 07:53 UTC,
-against 6.7 s on the schematic (the bench's earlier form, one op per code from nodesets: 90 s
-against 67 s); DNL 0.057 LSB, INL 0.047 LSB, superposition 0.182 LSB, offset 0.151 mV, the same
-as the schematic to four digits (capacitance does not move an operating point).
-
-The worst one-code steps through the whole circuit (the core's carry bench, benches/carry.sp:
-63 <-> 64, 31 <-> 32, 95 <-> 96, 15 <-> 16 through the drivers, the buffer and 5 pF), scratch
-configuration build/scratch/layout/carry_pex.toml (signoff/olegrayladder.toml with ogl_core's
-`extracted` netlist), no mismatch, worst excursion beyond the step's end values:
-
-| corner | extracted core | schematic (ip/ with its wire-load estimates) | worst step (extracted) |
-|---|---|---|---|
-| tt | 0.083 mV | 0.072 mV | 63 -> 64 |
-| slow_cold | 0.072 mV | 0.059 mV | 95 -> 96 |
-| fast_hot | 0.186 mV | 0.101 mV | 95 -> 96 (bit 5 up) |
-
-(runs: build/signoff/layout_carry.sim.carry and, with --schematic, build/signoff/layout_carry_sch;
-rows step_glitch 2.3 mV, step_glitch_stretch 1.2 mV, judged by the ramp bench, which was not run
-here.)
+On the extracted core (runs build/scratch/me/v48dc and v48, no mismatch): core_dc DNL 0.045 /
+0.045 / 0.054 LSB, INL 0.044 / 0.044 / 0.048 LSB, superposition 0.166 / 0.151 / 0.193 LSB at tt /
+slow_cold / fast_hot, the schematic's to four digits; the carry bench's worst step 0.127 / 0.114 /
+0.253 mV (63 -> 64 at tt, 95 -> 96 at the others). The ramp, on the whole walk, is in
+doc/excursion.md.
 
 Wire resistance, which this extraction leaves out, is in doc/wire-resistance.md.

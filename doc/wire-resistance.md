@@ -30,29 +30,29 @@ head, the head's stub and cuts.
 | path | R (Ohm) | what |
 |---|---|---|
 | VREFH feed | 0.022 | pad TopVia2 (16 cuts) onto the rail |
-| VREFH rail | 0.272 | pad to the farthest block (XMBP of bit 6), with its columns |
+| VREFH rail | 0.249 | pad to the farthest block (XMBP of bit 6), with its columns |
 | VREFL feed | 0.022 | pad TopVia2 onto the rail |
-| VREFL rail | 0.267 | pad to the farthest block (XMAQ of bit 6) |
-| p6 rail | 0.528 | worst drain block of bit 6 to source block of bit 5 (XMBP -> XMAQ) |
-| q6 rail | 0.570 | (XMBQ -> XMBP) |
-| p5 rail | 0.567 | bit 5 to bit 4 (XMBP -> XMAQ) |
-| q5 rail | 0.609 | (XMBQ -> XMBP) |
-| p4, q4 | 0.808, 0.805 | bit 4 to bit 3 |
-| p3, q3 | 1.106, 1.139 | |
-| p2, q2 | 2.204, 2.101 | |
-| p1, q1 | 4.564, 4.359 | |
-| p0, q0 | 2.391, 2.671 | bit 0's drains to the rail (p0 feeds leg 0 only) |
-| leg 6 | 11.09 | TopVia2 0.37, run 1.43, stack 2.96, track 2.88, head stub 3.45 |
-| leg 5 | 10.70 | run 1.24, track 2.68 |
-| leg 4 | 10.28 | run 1.02, track 2.49 |
-| leg 3 | 9.83 | run 0.76, track 2.29 |
-| leg 2 | 9.42 | run 0.55, track 2.09 |
-| leg 1 | 8.99 | run 0.32, track 1.89 |
-| leg 0 | 8.54 | run 0.07, track 1.69 |
+| VREFL rail | 0.234 | pad to the farthest block (XMAQ of bit 6) |
+| p6 rail | 0.471 | worst drain block of bit 6 to source block of bit 5 (XMBP -> XMAQ) |
+| q6 rail | 0.516 | (XMBQ -> XMBP) |
+| p5 rail | 0.504 | bit 5 to bit 4 (XMBP -> XMAQ) |
+| q5 rail | 0.549 | (XMBQ -> XMBP) |
+| p4, q4 | 0.700, 0.705 | bit 4 to bit 3 |
+| p3, q3 | 0.940, 0.974 | |
+| p2, q2 | 1.302, 1.289 | |
+| p1, q1 | 2.319, 2.230 | |
+| p0, q0 | 1.196, 1.336 | bit 0's drains to the rail (p0 feeds leg 0 only) |
+| leg 6 | 11.09 | TopVia2, run, stack, track, head stub (3.45) |
+| leg 5 | 10.70 | |
+| leg 4 | 10.28 | |
+| leg 3 | 9.83 | |
+| leg 2 | 9.42 | |
+| leg 1 | 8.99 | |
+| leg 0 | 8.54 | |
 | LAD | 3.63 | the ladder heads to the port label |
 
-Against the switches' own resistance (bits 6 and 5: 800 um, about 3.8 Ohm at typical) the rails of
-bits 6 and 5 add 14 to 16 %; below, the rails add about the same share of each bit's switch. The
+Against the switches' own resistance (bits 6 and 5: 960 um, about 3.2 Ohm at typical) the rails of
+bits 6 and 5 add 15 to 17 %; below, the rails add about the same share of each bit's switch. The
 legs add 8.5 to 11 Ohm to 20 kOhm (0.04 to 0.06 %); the 3.45 Ohm head stub is on every head of
 every unit alike and leaves the R : 2R ratio alone, the rest (5 to 7.6 Ohm) does not.
 
@@ -72,23 +72,21 @@ rail resistance of the compensation dummies (no DC current), the drivers' wiring
 
 | figure | tt: no wire R | tt: wire R | slow_cold: no | slow_cold: wire R | fast_hot: no | fast_hot: wire R | limit |
 |---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.0570 | 0.0458 | 0.0566 | 0.0459 | 0.0687 | 0.0558 | 0.5 (core_dnl) |
-| inl_max_lsb | 0.0467 | 0.0548 | 0.0483 | 0.0557 | 0.0516 | 0.0604 | |
-| superposition_max_lsb | 0.1818 | 0.1955 | 0.1660 | 0.1785 | 0.2137 | 0.2286 | |
-| offset_mv | 0.151 | 0.164 | 0.137 | 0.148 | 0.180 | 0.194 | |
-| gain_error_lsb | -0.0718 | -0.0775 | -0.0692 | -0.0744 | -0.0835 | -0.0897 | |
+| dnl_max_lsb | 0.0450 | 0.0342 | 0.0447 | 0.0341 | 0.0542 | 0.0415 | 0.5 (core_dnl) |
+| inl_max_lsb | 0.0436 | 0.0506 | 0.0444 | 0.0509 | 0.0481 | 0.0558 | |
+| superposition_max_lsb | 0.1655 | 0.1773 | 0.1513 | 0.1621 | 0.1933 | 0.2062 | |
+| offset_mv | 0.132 | 0.143 | 0.119 | 0.129 | 0.155 | 0.167 | |
+| gain_error_lsb | -0.0620 | -0.0670 | -0.0595 | -0.0640 | -0.0717 | -0.0771 | |
 
 The wire resistances are the typical ones at every corner (the kit's interconnect description of
 the typical corner; the corners move the devices and the rppd units only).
 
-Runs: `signoff sim build/scratch/layout/core.toml core_dc --corner C --samples 0 --schematic`
-(snapshot of ip/ without its wire loads; build/signoff/layout_core.sim.core_dc) and the same on
-build/scratch/layout/core_wirer.toml (the copy with wire resistance;
-build/signoff/layout_wirer.sim.core_dc), on benches/core_dc.sp as it stood at 07:53 UTC (at tt its
-earlier form gave the same to three digits). The extracted netlist itself gives the schematic's figures
-to four digits (doc/layout.md).
+Runs: `signoff sim CONFIG core_dc --samples 0 --schematic` at the three corners on two scratch
+configurations, one with a copy of ip/ (build/signoff/me_wiren.sim.core_dc), one with the copy that
+`layout/wire_r.py --core` writes (build/signoff/me_wirer.sim.core_dc), with the 48-unit switches of
+bits 6 and 5. The extracted netlist itself gives the schematic's figures to four digits.
 
-DNL and INL hold with a wide margin. Superposition moves by 0.012 to 0.015 LSB, about what the design
+DNL and INL hold with a wide margin. Superposition moves by 0.011 to 0.013 LSB, about what the design
 review's sensitivity gives for half an Ohm on the rails of bits 6 and 5 (0.024 LSB per Ohm) and
 a quarter on the references (0.009 LSB per Ohm); it is the model's term to carry, with each bit's
 switch resistance, and the wire adds to it the resistances in the table above.
