@@ -1,6 +1,3 @@
-# olegrayladder: build, tests and benches. Every target runs from the project's root.
-# Main job:  make ramp   (whole circuit walking 0 -> 127 -> 0 at typical; prints the transfer, plots it)
-# Tests:     make test   (the measurements' own tests)
 SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python3
@@ -8,7 +5,7 @@ PY    := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM   := signoff sim signoff/olegrayladder.toml
 
-.PHONY: all venv rtl stepper-cells test ramp carry crossings stepper-cases signoff signoff-models signoff-core clean
+.PHONY: all venv rtl stepper-cells test ramp ramp-note carry crossings stepper-cases signoff signoff-models signoff-core clean
 all: venv rtl
 
 # Python for the measurements: numpy, scipy, matplotlib, pytest (requirements.txt)
@@ -48,10 +45,11 @@ stepper-cases:
 test: venv rtl stepper-cells
 	$(PY) -m pytest -q tests
 
-# Main job: the whole circuit's ramp at typical (schematic), its transfer printed and plotted
+# Main job: the whole circuit's ramp at typical (the core extracted), its transfer printed and plotted
 RAMP_LOG := build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/run.log
-ramp: venv rtl
-	@echo "ramp: the whole circuit walking 0 -> 127 -> 0 at typical takes about 15 minutes; ngspice's log: $(RAMP_LOG)"
+ramp-note:
+	@echo "ramp: about 13 minutes of ngspice (log: $(RAMP_LOG)), after about 2 minutes of drawing and extracting the core if build/ has none"
+ramp: ramp-note venv rtl extracted
 	$(SIM) ramp --corner tt --samples 0
 	$(PY) measure/plot_ramp.py build/signoff/olegrayladder.sim.ramp/spec/ramp/tt/ramp.txt build/ramp_tt.png --table
 
@@ -67,9 +65,9 @@ crossings: venv rtl extracted
 
 # The project's sign-off, whole, on each configuration (as CI runs it)
 signoff: signoff-models signoff-core
-signoff-models: venv rtl stepper-cells
+signoff-models: venv rtl stepper-cells extracted
 	signoff run signoff/olegrayladder.toml
-signoff-core: venv rtl
+signoff-core: venv rtl extracted
 	signoff run signoff/ogl_core.toml
 
 clean:

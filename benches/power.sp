@@ -52,6 +52,9 @@ XBT0 t0 tg0a vddc 0 sg13g2_buf_2
 XBDIR dir dira vddc 0 sg13g2_buf_2
 XBPDR pdreq lowa vddc 0 sg13g2_buf_2
 
+* klu: the default solver stopped in the carry window (timestep too small at vrefh)
+.option klu
+
 .control
 set num_threads=1
 save i(vddh) i(vddl) i(vrh) v(vddh) v(vddl) v(g0) v(g6) v(pd) v(out)

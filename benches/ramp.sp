@@ -21,6 +21,9 @@ VT0 ts0 0 PWL(0 {vddl} 71u {vddl} 71.0003u 0)
 VDIR dirs 0 0
 VPDQ pdqs 0 0
 
+* klu: slow_cold's walk in half the time of the default solver
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(xdut.xcore.ctl6) v(xdut.xcore.ctlb6) v(vddl)

@@ -3,8 +3,7 @@
 
 .subckt ogl_buffer VDDH VSS PB PDH INP INN VREFL OUT
 * --- first stage
-* tail: 2 units; W/L = 6 keeps 0.13 V over its Vdsat at 3x current (fast_hot, 3.0 V, input at
-* code 127); the 4/2 um unit had 0.35 V against 0.56 V and lost 17 % of its current
+* tail: 2 units; W/L = 6 keeps 0.13 V over its Vdsat at 3x current (fast_hot, 3.0 V, code 127)
 XMT1 TAIL PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
 XMT2 TAIL PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
 * input pair: W/L = 5, A = 80 um2 (sigma dVt 0.5 mV each); not wider, so that Vsg keeps M1 out of
@@ -55,8 +54,7 @@ XMCM OUT LIVEB VREFL VSS sg13_hv_nmos w=12u l=0.6u ng=1
 * N1-R6 tie: ~2 kOhm, so N1 follows R6 with Cc in a few ns
 XMTIE N1 LIVEB R6 VSS sg13_hv_nmos w=2u l=0.6u ng=1
 * replica: one bias unit into one output unit, the stage's current densities, always on: it
-* charges N1 (M6's gates and Cc) to the working point before LIVE; a unit switched off at LIVE
-* kicked PB past the bias's 2 % band
+* charges N1 (M6's gates and Cc) to the working point before LIVE
 XM7R R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
 XM6R R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
 * live timer: T follows PDH through a fixed RC (rhigh ~0.9 MOhm, 1 pF), no static current; LIVE

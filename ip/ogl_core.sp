@@ -19,7 +19,7 @@ XDRV1 VDDH VDDL VSS G1 ctl1 ctlb1 ogl_driver wp=28u wn=12u
 XDRV0 VDDH VDDL VSS G0 ctl0 ctlb0 ogl_driver wp=14u wn=6u
 
 * --- DPDT switches, A B CTL CTLB P Q: whole units of 20 um (two 10 um fingers), L = 0.6 um.
-* bits 6 and 5: 40 units, within R/1500 at every corner and crossing (ff, 110 C, 3.0 V binds),
+* bits 6 and 5: 48 units, within R/1500 at every corner and crossing (110 C, 3.0 V binds), with
 * room for the drawn straps' resistance in the switch-only DNL
 XSW6 VREFL VREFH ctl6 ctlb6 p6 q6 VSS ogl_dpdt w=960u l=0.6u ng=96
 XSW5 p6 q6 ctl5 ctlb5 p5 q5 VSS ogl_dpdt w=960u l=0.6u ng=96

@@ -15,13 +15,15 @@ Figures:
                  high level); 0 when the current is already within the band at that time
   wake0_peak_mv  case 3: OUT's largest departure from its settled value after PD's release
   wake0_settle_ns case 3: from PD's falling edge to OUT within 0.5 LSB of its settled value
+  live_ratio_min the least of the three cases' final currents against the reference's
   bias_ua        the reference copy's bias current from VDDH (start-up and PD shifter included)
   buffer_ua      the reference copy's buffer current from VDDH
 
-Fails with no figure (review R6) when: the log shows a transient operating point; the table is
+A case whose final current is below 90 % of the reference's did not start: then live_ratio_min
+alone is printed, and no time (review R6).
+Fails with no figure when: the log shows a transient operating point; the table is
 missing, short or garbled; the reference copy is not live (its rhigh voltage below REF_MIN_V, or
-not within 10 % of its final from the first sample); any case's final current is below 90 % of the
-reference's; a case has no supply reaching its final value or no PD falling edge; a current or
+not within 10 % of its final from the first sample); a case has no supply reaching its final value or no PD falling edge; a current or
 case 3's OUT is still outside its band at the end; case 3's OUT settles more than 2 LSB from its
 input; a supply current is not positive.
 """
@@ -83,14 +85,15 @@ def measure_table(table):
         "start_slow_ns": (supply_final_time(t, table["vdd2"], "case 2's supply"), "xb2.nr"),
         "start_pd_ns": (pd_release_time(t, table["pd3"]), "xb3.nr"),
     }
+    finals = {name: final_value(t, table[column]) for name, (t0, column) in starts.items()}
+    live = min(finals.values()) / ref_final
+    if live < LIVE_RATIO:
+        # a bias that did not start: its live ratio alone, and no time (review R6)
+        return [("live_ratio_min", live)]
     times = {}
     for name, (t0, column) in starts.items():
-        v = table[column]
-        final = final_value(t, v)
-        if final < LIVE_RATIO * ref_final:
-            raise Fail(f"{column}: final {final:g} V is below {LIVE_RATIO:.0%} of the forced-live "
-                       f"reference's {ref_final:g} V: the bias did not start")
-        times[name] = 1e9 * settle_time(t, v, t0, t[-1], final, BAND * final)
+        final = finals[name]
+        times[name] = 1e9 * settle_time(t, table[column], t0, t[-1], final, BAND * final)
 
     t_pd = starts["start_pd_ns"][0]
     out = table["out3"]
@@ -108,7 +111,7 @@ def measure_table(table):
     if bias_ua <= 0 or buffer_ua <= 0:
         raise Fail(f"supply currents {bias_ua:g} uA (bias) and {buffer_ua:g} uA (buffer): not drawn")
 
-    return [("start_ns", max(times.values()))] + list(times.items()) + [
+    return [("start_ns", max(times.values()))] + list(times.items()) + [("live_ratio_min", live),
         ("wake0_peak_mv", 1e3 * peak), ("wake0_settle_ns", wake0),
         ("bias_ua", bias_ua), ("buffer_ua", buffer_ua)]
 

@@ -76,18 +76,34 @@ def test_dip_below_final_counts_in_the_peak(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["v(xb1.nr)", "v(xb2.nr)", "v(xb3.nr)"])
-def test_bias_that_never_starts_fails(tmp_path, name):
+def test_bias_that_never_starts_gives_no_time(tmp_path, name):
+    # the live ratio alone, near 0, and no start-up time (review R6)
     data = DATA.copy()
     data[:, NAMES.index(name)] = 0.0
     r = run(write(tmp_path, data))
-    assert r.returncode != 0 and r.stdout == ""
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert list(f) == ["live_ratio_min"]
+    assert f["live_ratio_min"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_final_current_below_90_percent_of_reference_fails(tmp_path):
+def test_final_current_below_90_percent_of_reference_gives_no_time(tmp_path):
     # case 3 ends at 85 % of the reference's current (a half-started loop)
     data = column(DATA, "v(xb3.nr)", [(0, 0), (5.002, 0), (5.802, 0.221), (110, 0.221)])
     r = run(write(tmp_path, data))
-    assert r.returncode != 0 and r.stdout == ""
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert list(f) == ["live_ratio_min"]
+    assert f["live_ratio_min"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_live_ratio_of_a_started_bias(tmp_path):
+    # every case at the reference's current: the ratio is 1 and every time is printed
+    r = run(write(tmp_path))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["live_ratio_min"] == pytest.approx(1.0, abs=0.01)
+    assert "start_ns" in f
 
 
 def test_dead_reference_fails(tmp_path):

@@ -1,6 +1,4 @@
-* Gray code pins driven by kit cells on VDDL, as the stepper's output buffers drive them: the deck
-* (or inc/dc_sweep.inc) drives nodes gs0..gs6 and PD's source node pds, each through 200 Ohm (a
-* logic net's source impedance), with real edges.
+* gray pins and pd: a logic net's 200 Ohm into kit buffers on VDDL
 RGS0 gs0 ga0 200
 RGS1 gs1 ga1 200
 RGS2 gs2 ga2 200

@@ -1,8 +1,4 @@
-* The 128 codes as one dc analysis: `dc vs 0 255 1` steps the sweep source VS, and each point
-* starts Newton from the last point's solution (no reset, no op per code).
-* Even s = 2B: code B with the guides on; odd s = 2B + 1: code B free, the recorded point.
-* A transient before the sweep sees s = -1 (every guide off), its operating point s = 0 (code 0,
-* guided). Every floor is taken half a step inside, so a node's rounding can't move a code.
+* sweep: s = 2B code B guided, s = 2B + 1 code B free (recorded); -1 before the sweep
 VS s 0 dc 0 pwl(0 -1 1 -1)
 * the code B = floor(s/2)
 BCODE c 0 V = max(0, floor((v(s) + 0.5)/2))
@@ -19,13 +15,7 @@ BGS4 gs4 0 V = {vddl}*(floor((v(c) + 16.5)/32) - 2*floor((v(c) + 16.5)/64))
 BGS5 gs5 0 V = {vddl}*(floor((v(c) + 32.5)/64) - 2*floor((v(c) + 32.5)/128))
 BGS6 gs6 0 V = {vddl}*(floor((v(c) + 64.5)/128) - 2*floor((v(c) + 64.5)/256))
 
-* Guides: at a guided point each pulls its node through 1 S toward where the code puts it, as a
-* .nodeset would; elsewhere it is a 1 GOhm leak (nA on nodes driven by uA to mA; it keeps a guide's
-* node defined where a netlist has no such node: the schematic names a driver's nodes xdrv0.x, the
-* extracted core xdrv0_x, and both sets are guided). A driver's latches cannot flip by Newton from
-* the last code's side, and a swapped bit-6 or bit-5 pair moves every rail below it at once: the
-* guides set both, and the free point after them converges from there. Each reads s itself, so the
-* first iteration of the first point is already guided.
+* guides: 1 S toward the code's value at a guided point, else a 1 GOhm leak
 * one driver (ogl_driver's nodes), from its Gray pin: CTL follows the pin, CTLB its complement
 .subckt dcguide_drv pin s x y na nb ia ib ctl ctlb inb
 .func on() {v(s) > -0.5 && v(s) - 2*floor((v(s) + 0.5)/2) < 0.5}

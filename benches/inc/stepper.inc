@@ -1,12 +1,4 @@
-* The stepper (rtl/ogl_stepper.sv, compiled by `make rtl`) in ngspice through d_cosim (Icarus),
-* with the kit cells that carry its 1.2 V signals in and out.
-*
-* Inputs: the deck sets the sources VCLK, VRST, VT6..VT0 (target, binary), VDIR and VPDQ on the
-* nodes clks, rsts, ts6..ts0, dirs and pdqs; each drives, through 200 Ohm (a logic net's source
-* impedance), a kit cell sg13g2_buf_2 on VDDL whose output is the stepper's pin: clk, rstn,
-* t6..t0, direct, pdreq. Each pin carries a flop input and a short wire (5 fF).
-* Outputs: the analog pins g6..g0, pd and ready, each driven by a kit cell sg13g2_buf_2 on VDDL,
-* as the synthesised stepper's output cells drive them.
+* inputs: a logic net's 200 Ohm into kit buffers on VDDL
 RCLK clks clka 200
 RRST rsts rsta 200
 RT6 ts6 ta6 200
@@ -40,17 +32,13 @@ XCWT1 t1 0 cparasitic c=5f
 XCWT0 t0 0 cparasitic c=5f
 XCWDIR direct 0 cparasitic c=5f
 XCWPDQ pdreq 0 cparasitic c=5f
-*
-* Analog to digital: one threshold at mid-rail of the logic supply.
+* analog to digital at mid-rail
 .model ogl_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 Ain [clk rstn t6 t5 t4 t3 t2 t1 t0 direct pdreq] [d_clk d_rstn d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_dir d_pdreq] ogl_adc
-*
-* The stepper: d_cosim takes the module's inputs and outputs in their declared order, vectors MSB first.
+* stepper (rtl/ogl_stepper.sv in Icarus): pins in declared order, vectors MSB first
 .model ogl_step d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ogl_stepper.vvp"]
 Astep [d_clk d_rstn d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_dir d_pdreq] [d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_pd d_ready] ogl_step
-*
-* Digital to analog: rails of the logic supply, 0.3 ns edges set explicitly (XSPICE's default is 1 ns),
-* then 200 Ohm (a logic net's source impedance) into the kit's output buffers.
+* digital to analog: 0.3 ns edges (XSPICE's default is 1 ns), 200 Ohm into kit buffers
 .model ogl_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=0.3n t_fall=0.3n
 Aout [d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_pd d_ready] [sa6 sa5 sa4 sa3 sa2 sa1 sa0 sapd sardy] ogl_dac
 RSA6 sa6 sb6 200

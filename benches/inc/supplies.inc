@@ -1,5 +1,4 @@
-* Supplies and references of every bench: the datasheet's condition.
-* VREFH and VREFL come from a reference buffer whose output impedance is 5 Ohm each.
+* supplies; references behind a reference buffer's 5 Ohm
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 VRH vrh_src 0 1.1

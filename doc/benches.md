@@ -6,7 +6,7 @@ script in measure/ turns what a deck writes into figures. Every deck feeds VREFH
 benches/inc/supplies.inc, supplies_ramp.inc), drives Gray pins and PD from kit cells sg13g2_buf_2 on
 VDDL through 200 Ohm with 0.3 ns source edges (inc/codes.inc), or runs the stepper itself in
 d_cosim with kit cells on its pins (inc/stepper.inc), and loads OUT with the regulator's 5 pF, a
-cap_cmim (inc/load.inc). Transient benches use gear with reltol 1e-4 (signoff's options).
+cap_cmim (inc/load.inc). Every bench runs gear with reltol 1e-4 (signoff's options); ramp and power set KLU.
 Benches with the whole circuit ramp both supplies from 0 over the first microsecond: at full supply
 the DC point of a circuit of latches has no unique solution.
 
@@ -17,7 +17,7 @@ the DC point of a circuit of latches has no unique solution.
 | core_dc | ogl_core alone, 128 codes at LAD | codes.txt, measure/linearity.py | core_dnl |
 | settling | top, codes from kit cells | settling.txt, measure/settle.py | settle_step, settle_jump |
 | wake | stepper + top | wake.txt, measure/wake.py | wake, wake_code0, ready_after_settled |
-| startup | bias + buffer, four copies | startup.txt, measure/startup.py | startup |
+| startup | bias + buffer, four copies | startup.txt, measure/startup.py | startup, startup_live |
 | stability | bias + buffer, Tian probe OUT-INN | stability.txt, measure/stability.py | phase_margin |
 | power | synthesised stepper (kit cells) + top | power.txt, measure/power.py | power |
 | vddl_late | bias + buffer, VDDL late | measure/vddl_late.py | pd_without_vddl |
@@ -25,6 +25,15 @@ the DC point of a circuit of latches has no unique solution.
 | switch_ron | one switch device of each bit | printed by the deck | switch_ron_budget, switch_ron_budget_hot_3v0 |
 | stepper_cases | the stepper in Icarus | printed by the bench | stepper_case_failures, stepper_case_checks |
 | carry (study) | top, the worst steps only | carry.txt, measure/carry.py | none (benches/studies.toml, `make carry`) |
+
+| include | what it puts in a deck |
+|---|---|
+| inc/supplies.inc | VDDH, VDDL at the corner's values; VREFH 1.1 V and VREFL 0.5 V behind 5 Ohm each |
+| inc/supplies_ramp.inc | the same, VDDH and VDDL ramped from 0 over 1 us; benches act after 2 us |
+| inc/codes.inc | the deck's sources gs6..gs0 and pds, each through 200 Ohm into a kit sg13g2_buf_2 on VDDL driving G6..G0 and PD |
+| inc/stepper.inc | the stepper in d_cosim (Icarus); the deck's sources VCLK, VRST, VT6..VT0, VDIR, VPDQ through 200 Ohm and kit buffers into its pins (5 fF of wire each); its outputs G6..G0, PD and ready through kit buffers on VDDL |
+| inc/load.inc | OUT's 5 pF, a cap_cmim 57.7 um square |
+| inc/dc_sweep.inc | the 128 codes as one guided dc sweep (doc/core.md, Operating points) |
 
 ## ramp
 

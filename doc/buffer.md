@@ -89,19 +89,22 @@ Wake bench (benches/wake.sp, the whole circuit with the stepper in Icarus): wake
 slow_cold / fast_hot). Settling bench at slow_cold (benches/settling.sp): one-code step 144 ns,
 jump 630 ns, slew 2.28 V/us up, 2.29 V/us down.
 
-Power bench (benches/power.sp, tt, the stepper as kit cells; `signoff sim ... power`): two windows
-of 8 steps at 2 MHz, codes ~2..10 (lo) and 39..46 (peak, after a direct load to 38), where VREFH's
-current is highest (52.3 uA at codes 42 and 85, 12.5 uA at 0 and 127; core_dc at tt):
+Power bench (benches/power.sp, tt, the core extracted, the stepper as kit cells; `signoff sim ...
+power --corner tt`, run build/scratch/me/pw_klu of 2026-12-25): three windows at 2 MHz, codes ~2..10
+walking up (lo), 39..46 walking up after a direct load to 38 (peak: VREFH's current is highest at
+codes 42 and 85), and 63 and 64 by turns each clock after a direct load to 63 (carry: bit 6's
+drivers, switches and compensation toggling every clock):
 
 | window | VDDH uW | VDDL uW | VREFH uW | active uW |
 |---|---|---|---|---|
-| lo | 236.6 | 1.7 | 39.6 | 278.0 |
-| peak | 236.4 | 1.9 | 53.8 | 292.2 (active_uw, limit 700) |
+| lo | 238.4 | 1.7 | 39.8 | 279.9 |
+| peak | 238.2 | 1.9 | 53.9 | 294.1 |
+| carry | 393.1 | 5.1 | 54.3 | 452.5 (active_uw, limit 700) |
 
-Near code 127 VREFH draws as little as at code 0: a first cut of the second window, walking 126..118
-after a direct load to 127, gave 272.4 uW (VREFH 34.5 uW), below the lo window.
+The carry window is the worst: each bit-6 toggle draws about 77 pJ from VDDH, so a regulator loop
+that dithers across the major carry every clock costs some 155 uW more than one that walks.
 
-Not run: the startup bench at the crossings outside the three corners, noise, and a mismatch run of
+Not run: noise, and a mismatch run of
 the stability bench with this buffer.
 
 ## The DC sweeps (linearity, core_dc)

@@ -137,3 +137,11 @@ design failures). The DC sweeps (core_dc, linearity) are one dc analysis of 256 
 the side its Gray pin asks for and every rail toward the reference its binary bits give, then a free
 point, the one recorded, which starts from the guided one. The guides' current is exactly zero at a
 free point. ogl_comp's inverters are driven by the gates and need no guide.
+
+Each guide pulls its node through 1 S toward the code's value at a guided point, as a .nodeset
+would; elsewhere it is a 1 GOhm leak (nA on nodes driven by uA to mA), which keeps a guide's node
+defined where a netlist lacks it: the schematic names a driver's nodes xdrv0.x, the extracted core
+xdrv0_x, and both sets are guided (benches/inc/core_guides.inc and top_guides.inc, written by
+benches/inc/make_guides.py). The sweep source s runs 0 .. 255 (s = 2B guided, s = 2B + 1 free);
+a transient before the sweep sees s = -1, every guide off. Every floor of s is taken half a step
+inside, so a node's rounding can't move a code.

@@ -9,24 +9,24 @@ direction (step_excursion_b6_up_mv ... step_excursion_b0_down_mv).
 ## This design
 
 Ramp bench (benches/ramp.sp: stepper, bias, core, buffer into 5 pF, walk 0 -> 127 -> 0 at 2 MHz),
-schematic, no mismatch, run core_x.sim.ramp1 (`signoff sim` on a scratch configuration that
-includes signoff/olegrayladder.toml; the working tree of 2026-12-25, 07:07 UTC). mV:
+the core extracted from its drawing (capacitance; switches of 48, 48, 24, 12, 6, 4, 2 units,
+ogl_comp on bits 6 and 5), bias and buffer as schematic, no mismatch; run of the sign-off in the clean-clone CI run of commit 7b3b90a. mV:
 
 | toggled bit | tt up | tt down | slow_cold up | slow_cold down | fast_hot up | fast_hot down |
 |---|---|---|---|---|---|---|
-| 6 | 0.071 | 0.036 | 0.057 | 0.001 | 0.092 | 0.090 |
-| 5 | 0.073 | 0.036 | 0.058 | 0.001 | 0.101 | 0.091 |
-| 4 | 0.067 | 0.039 | 0.050 | 0.000 | 0.093 | 0.114 |
-| 3 | 0.036 | 0.036 | 0.021 | 0.001 | 0.094 | 0.093 |
-| 2 | 0.036 | 0.035 | 0.009 | 0.001 | 0.092 | 0.091 |
-| 1 | 0.035 | 0.035 | 0.003 | 0.001 | 0.092 | 0.091 |
-| 0 | 0.036 | 0.034 | 0.014 | 0.013 | 0.091 | 0.091 |
-| worst | 0.073 | | 0.058 | | 0.114 | |
+| 6 | 0.127 | 0.000 | 0.100 | 0.003 | 0.159 | 0.003 |
+| 5 | 0.112 | 0.060 | 0.105 | 0.044 | 0.254 | 0.076 |
+| 4 | 0.115 | 0.000 | 0.089 | 0.003 | 0.255 | 0.004 |
+| 3 | 0.079 | 0.032 | 0.063 | 0.021 | 0.154 | 0.041 |
+| 2 | 0.051 | 0.031 | 0.040 | 0.021 | 0.060 | 0.039 |
+| 1 | 0.020 | 0.005 | 0.011 | 0.003 | 0.031 | 0.008 |
+| 0 | 0.012 | 0.000 | 0.009 | 0.003 | 0.018 | 0.004 |
+| worst | 0.127 |  | 0.105 |  | 0.255 | 
 
-The same run: settled error at most 0.071 / 0.081 / 0.112 LSB (tt / slow_cold / fast_hot), bit 6's
-gap at least 0.64 / 0.73 / 0.63 ns, bit 6's gates both high at most 0.017 / 0.010 / 0.024 V.
-Bits 0-3 show the buffer's own response to a 1 LSB step (about 0.09 mV at fast_hot, 0.035 mV at
-tt); bits 6, 5 and 4 walking up add a few hundredths of a millivolt of residual charge.
+The same run: settled error at most 0.069 / 0.076 / 0.051 LSB (tt / slow_cold / fast_hot), bit 6's gap at least
+0.611 / 0.702 / 0.588 ns, bit 6's gates both high at most 0.021 / 0.016 / 0.029 V. Bits 0-2 show the buffer's own response
+to a 1 LSB step; bits 6, 5 and 4 walking up add a little residual charge, largest at fast_hot,
+where bit 4 (no dummies) and bit 5 bind.
 
 ## Before (1440 um switches for bits 6 and 5)
 
@@ -37,7 +37,8 @@ at tt and 0.32 mV at slow_cold, both at bit 6.
 
 ## Sensitivity to gate coupling onto LAD
 
-A scratch copy of the core with 1 fF (cparasitic) planted from ctlb6 to LAD (never in ip/):
+A scratch copy of the schematic core (40-unit switches, before the drawing) with 1 fF (cparasitic)
+planted from ctlb6 to LAD (never in ip/):
 
 | run | corner | bit 6 up | bit 6 down | worst step |
 |---|---|---|---|---|
@@ -69,4 +70,5 @@ A down step adds both (hence 64 -> 63 at 1.91 mV), an up step takes one from the
 arrival (area of the second part within +-15 mV ns at every corner); complementary dummy devices on
 P and Q of bits 6 and 5, driven by an inverter from each gate (ogl_comp), give the floating rails
 their charge back one inverter after the gate falls (first part -25 to -38 mV ns at bit 6); the
-switches of bits 6 and 5 at 800 um (40 units) rather than 1440 um.
+switches of bits 6 and 5 at 800 um (40 units) rather than 1440 um, then 960 um (48 units) when
+the review of the core's change found the switch budget missed hot at 3.0 V (doc/crossings.md).

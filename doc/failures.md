@@ -319,3 +319,25 @@ the two ends (12.5 uA at codes 0 and 127, core_dc at tt) and highest at codes 42
 where half the legs sit on each rail. Fix: the second window walks 39..46 after a direct load to
 38: 292.2 uW (VREFH 53.8 uW), the row's figure; power.py checks that each window's OUT lies at its
 codes.
+
+## Power: no value at typical in the carry window
+
+The clean-clone CI run at commit 7b3b90a stopped the power bench at 17.25 us, in the new carry
+window (63 and 64 by turns each clock): "Timestep too small, trouble with node vrefh", so the row
+had no figure. The cause was not isolated: the same deck with ngspice's KLU matrix solver in place
+of its default runs through (run build/scratch/me/pw_klu, tt, core extracted), 452.5 uW in the
+carry window against 294.1 uW in the peak window. KLU for every bench was tried next (a whole
+run of the configuration, build/scratch/me/fault_kick, clean-spec): the ramp gave the same figures
+(settled error 0.0691758 against 0.0691757 LSB at tt) with slow_cold's walk in half the time, but 7
+of the 60 linearity runs then reached their first operating point only by the transient fallback,
+which the measure refuses. Fix: the power and ramp decks set KLU themselves; the DC sweeps keep the
+default solver.
+
+## Start-up fault: a bias that did not start gave no value, not a miss
+
+The planted fault kick_gate (the start-up kick gated by PDH) was meant to fail the startup row. The
+clean-clone CI run at 7b3b90a showed it as an error: measure/startup.py stopped with no figure when
+a case ended below 90 % of the forced-live copy's current, and a run with no figure counts as no
+catch. Fix: the measure prints live_ratio_min (the least case's final current over the live copy's)
+in every run and no start-up time when a case did not start; the row startup_live (at least 0.9)
+judges it, and the fault names that row.
