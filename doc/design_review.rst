@@ -7,7 +7,7 @@ its minor findings), the second review of the plan (cases 1-3), the review of th
 design (L1-L6 and its minor findings), and the review of the core's change of architecture for
 L4 (F1-F3), made by a helper with no part in that change.
 
-Unless a row names another run, a figure comes from the sign-off run of the clean-clone CI run of commit 7b3b90a (the README's
+Unless a row names another run, a figure comes from the sign-off run of the clean-clone CI run of commit b70b6c8 (the README's
 results table): the core extracted from its drawing (capacitance), the bias, buffer and stepper
 as schematic, the three sign-off corners, 20 seeded mismatch samples a corner where the row asks.
 
@@ -180,14 +180,15 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - DC sweeps as one dc analysis; KLU on the ramp; the longest benches start first; both
        configurations in parallel
      - .ci/run prints wall and CPU time
-     - 34 min wall on 8 cores at commit 7b3b90a, its ramp at slow_cold 30 min of it
-     - open until the next clean-clone run
+     - 26 min 29 s wall, 94.7 core-minutes of CPU on 8 cores (commit b70b6c8; 34 min at 7b3b90a,
+       its ramp at slow_cold 30 min of it)
+     - met
    * - L, minor: the power window held low codes only
      - minor
      - the power bench takes the worst of a walking window at codes 38-46 and a window dithering the
        carry 63<->64 (bit 6 and ogl_comp toggling every clock)
      - power bench (row power)
-     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt; run build/scratch/me/pw_klu)
+     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt)
      - met
    * - L, minor: gap 0.98 ns at slow_cold before drawn loads
      - minor
@@ -225,7 +226,7 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - minor
      - the carry window (see the power row above)
      - power bench
-     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt; run build/scratch/me/pw_klu)
+     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt)
      - met
    * - F3 ogl_comp's gate load stated as 2 %
      - doc

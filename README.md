@@ -59,8 +59,10 @@ The stepper's pins and timing: doc/stepper.md.
 
 ## Results
 
-Sign-off run: `signoff run` of both configurations in the clean-clone CI run of commit 7b3b90a;
-power from run build/scratch/me/pw_klu (tt), since that CI run's power bench stopped (doc/failures.md). The core is simulated as extracted from its drawing (layout/ogl_core.py;
+Sign-off run: `signoff run` of both configurations in the clean-clone CI run of commit b70b6c8
+(26 min 29 s wall, 94.7 core-minutes of CPU on 8 cores; olegrayladder SIGNOFF OPEN, ogl_core
+SIGNOFF PASS). signoff's table says "met on the schematic" for these rows because the bias and
+buffer are not drawn. The core is simulated as extracted from its drawing (layout/ogl_core.py;
 capacitance, one card a device), the bias, buffer and stepper as schematic; no figure comes from
 the model, which is not written yet. Mismatch: 20 seeded samples at each corner where the row asks
 for them. Worst over the three corners (tt; slow_cold ss, 3.0 V, -20 C; fast_hot ff, 3.6 V, 110 C)

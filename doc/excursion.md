@@ -10,7 +10,8 @@ direction (step_excursion_b6_up_mv ... step_excursion_b0_down_mv).
 
 Ramp bench (benches/ramp.sp: stepper, bias, core, buffer into 5 pF, walk 0 -> 127 -> 0 at 2 MHz),
 the core extracted from its drawing (capacitance; switches of 48, 48, 24, 12, 6, 4, 2 units,
-ogl_comp on bits 6 and 5), bias and buffer as schematic, no mismatch; run of the sign-off in the clean-clone CI run of commit 7b3b90a. mV:
+ogl_comp on bits 6 and 5), bias and buffer as schematic, no mismatch; the sign-off's ramp in the
+clean-clone CI run of commit b70b6c8. mV:
 
 | toggled bit | tt up | tt down | slow_cold up | slow_cold down | fast_hot up | fast_hot down |
 |---|---|---|---|---|---|---|
@@ -23,10 +24,10 @@ ogl_comp on bits 6 and 5), bias and buffer as schematic, no mismatch; run of the
 | 0 | 0.012 | 0.000 | 0.009 | 0.003 | 0.018 | 0.004 |
 | worst | 0.127 |  | 0.105 |  | 0.255 | 
 
-The same run: settled error at most 0.069 / 0.076 / 0.051 LSB (tt / slow_cold / fast_hot), bit 6's gap at least
-0.611 / 0.702 / 0.588 ns, bit 6's gates both high at most 0.021 / 0.016 / 0.029 V. Bits 0-2 show the buffer's own response
-to a 1 LSB step; bits 6, 5 and 4 walking up add a little residual charge, largest at fast_hot,
-where bit 4 (no dummies) and bit 5 bind.
+The same run: settled error at most 0.069 / 0.076 / 0.051 LSB (tt / slow_cold / fast_hot), bit 6's
+gap at least 0.611 / 0.702 / 0.588 ns, bit 6's gates both high at most 0.021 / 0.016 / 0.029 V.
+Bits 0-2 show the buffer's own response to a 1 LSB step; bits 6, 5 and 4 walking up add a little
+residual charge, largest at fast_hot, where bit 4 (no dummies) and bit 5 bind.
 
 ## Before (1440 um switches for bits 6 and 5)
 
