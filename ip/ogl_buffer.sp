@@ -53,10 +53,17 @@ XMCL OUT PDH VREFL VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMCM OUT LIVEB VREFL VSS sg13_hv_nmos w=12u l=0.6u ng=1
 * N1-R6 tie: ~2 kOhm, so N1 follows R6 with Cc in a few ns
 XMTIE N1 LIVEB R6 VSS sg13_hv_nmos w=2u l=0.6u ng=1
-* replica: one bias unit into one output unit, the stage's current densities, always on: it
-* charges N1 (M6's gates and Cc) to the working point before LIVE
-XM7R R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
-XM6R R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+* replica: bias units into output units, the stage's current densities, always on: it charges N1
+* (M6's gates and Cc) to the working point before LIVE; 4 units, twice the tail, so the first
+* stage's whole tail current pulled from N1 (a wake far from VREFL) leaves the tie near that point
+XM7R1 R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
+XM7R2 R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
+XM7R3 R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
+XM7R4 R6 PB VDDH VDDH sg13_hv_pmos w=6u l=1u ng=1
+XM6R1 R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6R2 R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6R3 R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
+XM6R4 R6 R6 VSS VSS sg13_hv_nmos w=12u l=4u ng=1
 * live timer: T follows PDH through a fixed RC (rhigh ~0.9 MOhm, 1 pF), no static current; LIVE
 * rises when T falls below inv1's threshold, after the bias has settled at every corner
 XRLV T PDH VSS rhigh w=0.5u l=300u

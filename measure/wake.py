@@ -12,6 +12,7 @@ output lies 10 LSB or more above VREFL (the power-down clamp) must also start >=
 settled value, so that the time can't pass by starting inside the band.
   wake_ns: worst of the wakes; wake_127_ns, wake_0_ns: the wakes at codes 127 and 0 (both required).
   wake_0_peak_mv: largest |OUT - settled| during the wake at code 0.
+  wake_overshoot_mv: largest rise of OUT above its settled value, over the wakes.
   ready_low_after_wake_ns: least time, over the wakes, from pd_req's edge to ready rising.
   ready_margin_ns: least time, over the wakes, from OUT's settling to ready rising (negative:
     ready rose before OUT had settled; the second review's case 3 wants it >= 0).
@@ -63,16 +64,18 @@ def analyse(data):
         took = settle_time(t, out, tf, end, final, 0.5 * LSB)
         inside = (t >= tf) & (t <= end)
         peak = float(np.max(np.abs(out[inside] - final)))
+        over = float(np.max(out[inside] - final))
         up = crossings(t[inside], ready[inside] - half[inside], 0.0, +1)
         if len(up) == 0:
             raise Fail(f"ready never rises after the wake at {tf:.6g} s")
         ready_low = up[0] - tf
         margin = ready_low - took
         if held in wakes:
-            took_, peak_, low_, margin_ = wakes[held]
-            wakes[held] = (max(took, took_), max(peak, peak_), min(ready_low, low_), min(margin, margin_))
+            took_, peak_, low_, margin_, over_ = wakes[held]
+            wakes[held] = (max(took, took_), max(peak, peak_), min(ready_low, low_), min(margin, margin_),
+                           max(over, over_))
         else:
-            wakes[held] = (took, peak, ready_low, margin)
+            wakes[held] = (took, peak, ready_low, margin, over)
     for need in (127, 0):
         if need not in wakes:
             raise Fail(f"no wake at code {need} in the run (found {sorted(wakes)})")
@@ -83,6 +86,7 @@ def analyse(data):
         "wake_0_peak_mv": wakes[0][1] * 1e3,
         "ready_low_after_wake_ns": min(w[2] for w in wakes.values()) * 1e9,
         "ready_margin_ns": min(w[3] for w in wakes.values()) * 1e9,
+        "wake_overshoot_mv": max(w[4] for w in wakes.values()) * 1e3,
     }
 
 

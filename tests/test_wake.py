@@ -34,7 +34,7 @@ def ideal(code):
 
 
 def make(folder, bump=(5e-3, 1.2e-6, 100e-9), delay=1.0e-6, slew=2.0, ready=(3.6e-6, 3.4e-6),
-         live=True, clamp=True, offset127=0.0, end=T_END, log="ngspice run\n", drop=None):
+         live=True, clamp=True, offset127=0.0, end=T_END, log="ngspice run\n", drop=None, over=None):
     """bump: (amplitude V, time after T_WAKE0, sigma) added to OUT in the wake at code 0.
     delay, slew: the wake at 127 stays at VREFL for delay after T_WAKE127, then rises at slew V/us.
     ready: ready's rise after each pd_req fall (None: never). live: VDDH draws 60 uA once awake.
@@ -60,6 +60,10 @@ def make(folder, bump=(5e-3, 1.2e-6, 100e-9), delay=1.0e-6, slew=2.0, ready=(3.6
     start = VREFL if clamp else ideal(127)
     rise = np.clip(t[w2] - T_WAKE127 - delay, 0, None) * slew * 1e6
     out[w2] = np.minimum(start + rise, final) if final >= start else final
+    if over is not None:
+        # a bump above the final value (amplitude V, time after T_WAKE127, sigma)
+        o_amp, o_at, o_sigma = over
+        out[w2] += o_amp * np.exp(-0.5 * ((t[w2] - T_WAKE127 - o_at) / o_sigma) ** 2)
     pdreq = np.where(pd0 | pd1, VDDL, 0.0)
     awake = ((t >= T_WAKE0 + 0.5e-6) & (t < T_PD)) | (t >= T_WAKE127 + 0.5e-6)
     ivddh = np.where(awake & live, -60e-6, -1e-9)
@@ -99,6 +103,7 @@ def test_known_answers(tmp_path):
     assert got["wake_127_ns"] == pytest.approx(w127 * 1e9, abs=3)
     assert got["wake_ns"] == pytest.approx(max(w0, w127) * 1e9, abs=3)
     assert got["wake_0_peak_mv"] == pytest.approx(5.0, abs=0.05)
+    assert got["wake_overshoot_mv"] == pytest.approx(5.0, abs=0.05)
     assert got["ready_low_after_wake_ns"] == pytest.approx(3400, abs=3)
     assert got["ready_margin_ns"] == pytest.approx(min(3.6e-6 - w0, 3.4e-6 - w127) * 1e9, abs=3)
 
@@ -173,3 +178,17 @@ def test_garbled_fails(tmp_path):
     lines[200] = lines[200].replace("e", "x", 1)
     (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
     assert fails(run(tmp_path))
+
+
+@pytest.mark.parametrize("b0,o127", [(20e-3, 8e-3), (4e-3, 30e-3)])
+def test_overshoot_worst_both_orders(tmp_path, b0, o127):
+    # a rise above the settled value in each wake; the larger is the figure
+    got = good(run(make(tmp_path, bump=(b0, 1.2e-6, 100e-9), over=(o127, 2.0e-6, 50e-9))))
+    assert got["wake_overshoot_mv"] == pytest.approx(max(b0, o127) * 1e3, abs=0.05)
+
+
+def test_dip_is_no_overshoot(tmp_path):
+    # a dip below the settled value at code 0 is its peak, not an overshoot
+    got = good(run(make(tmp_path, bump=(-6e-3, 1.2e-6, 100e-9))))
+    assert got["wake_0_peak_mv"] == pytest.approx(6.0, abs=0.05)
+    assert got["wake_overshoot_mv"] < 0.05

@@ -341,3 +341,34 @@ a case ended below 90 % of the forced-live copy's current, and a run with no fig
 catch. Fix: the measure prints live_ratio_min (the least case's final current over the live copy's)
 in every run and no start-up time when a case did not start; the row startup_live (at least 0.9)
 judges it, and the fault names that row.
+
+## Buffer: OUT overshot by 0.43 V at a wake far from VREFL
+
+The datasheet's wake plot (wake bench, clean-clone CI run of b70b6c8) showed OUT rising to 1.53 V
+after a wake at code 127 (428.8 / 441.2 / 171.7 mV above its settled value at tt / slow_cold /
+fast_hot), while the row wake (time to 0.5 LSB) was met. Cause, from a scratch deck of bias and
+buffer alone (build/scratch/me/wk, the same figures): during the hold after PD falls, OUT is
+clamped at VREFL while the input sits at code 127, so the first stage is fully unbalanced and its
+mirror pulls the whole tail current (2 units) out of N1; the replica that the tie holds N1 to was
+one unit, so it collapsed (N1 at 0.14 V against its 0.77 V working point at tt). At LIVE the
+output stage's nMOS was off, and the pMOS units charged the 5 pF at 7.6 V/us past the target before
+the loop caught up. Tried (same deck, code 127 / code 0 overshoot at slow_cold): the tail switched
+off during the hold, 20 / 32 mV, but 73-325 mV at the code-0 wake, since the mirror then starts
+late; the replica at 3 units 52 / 4 mV, 4 units 40 / 4 mV, 6 units 33 / 3 mV. Fix: the replica at
+4 units (twice the tail; ~16 uA more from VDDH while active): 26 / 40 / 9 mV at tt / slow_cold /
+fast_hot, code-0 wake peak 5.0 / 3.6 / 12.0 mV (bias and buffer alone). Row wake_overshoot (60 mV)
+keeps it; measure/wake.py prints wake_overshoot_mv.
+
+## Stepper bench: d_cosim ran with no stepper, and the reset was missed before the first clock
+
+Seen in the first runs of the stepper bench (build/scratch/stepper/t1, 172 us): the record held the
+Gray pins, pd and ready at 0 throughout, and ngspice ended normally. Causes: the run deck, composed
+outside signoff, kept `$ROOT` in d_cosim's sim_args, which ngspice read as `$root/...`; it logged
+"Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 11/0", and went on with
+no co-simulator. The kit's PSP models were missing as well (psp103_nqs.osdi not loaded: "Unknown
+model type pspnqs103va"). Fixes: `make stepper-bench` writes `$ROOT` as the project's root and loads
+the kit's four OSDI libraries; measure/stepper.py refuses a log with either message or any error.
+Then, with rst_n low from time 0, pd stayed low until the first clock edge: an RTL flop with an
+asynchronous clear sees no negedge at time 0, so the reset took effect only at that edge (a
+simulation effect; a flop's clear is a level in silicon). Fix: the bench asserts reset with a
+falling edge at 100 ns, as tb/ogl_stepper_wake_cases.sv does.
