@@ -93,3 +93,66 @@ build/pex/ogl_core.spice: build/gds/ogl_core.gds layout/merge_fingers.py
 	@mkdir -p $(@D)
 	$(PY) layout/merge_fingers.py build/extracted/ogl_core.spice $@
 .PHONY: layout rules extracted
+
+# The model compiled for ngspice (OpenVAF)
+build/model/olegrayladder.osdi: model/olegrayladder.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >&2
+
+# The stepper's reset test in Icarus (prints reset_samples, reset_unknowns)
+build/rtl/ogl_stepper_reset.vvp: tb/ogl_stepper_reset.sv rtl/ogl_stepper.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The stepper bench's seeded stimulus (generated, committed beside its generator)
+benches/inc/stepper_stim.inc: benches/inc/make_stepper_stim.py
+	python3 $<
+
+# signoff's command bench "stepper": benches/stepper.sp (the stepper in d_cosim, the model as the DAC)
+# and the reset test, both in SIGNOFF_DIR; measure/stepper.py prints failures, checks and
+# reset_unknowns, or nothing and exits non-zero
+STEPPER_OSDI := mosvar psp103 psp103_nqs r3_cmc
+stepper-bench: rtl build/model/olegrayladder.osdi build/rtl/ogl_stepper_reset.vvp benches/inc/stepper_stim.inc
+	@test -n "$(SIGNOFF_DIR)" -a -f "$(SIGNOFF_HEADER)" || { echo "stepper-bench: run by signoff's bench stepper (no SIGNOFF_DIR or SIGNOFF_HEADER)" >&2; exit 1; }
+	@rm -f $(SIGNOFF_DIR)/stepper.txt $(SIGNOFF_DIR)/run.log $(SIGNOFF_DIR)/reset.log
+	@sed 's|\$$ROOT|$(CURDIR)|g' benches/inc/stepper.inc > $(SIGNOFF_DIR)/stepper.inc
+	@{ echo "* stepper bench (benches/stepper.sp)"; echo ".include $(SIGNOFF_HEADER)"; \
+	  echo ".include $(CELLS)/spice/sg13g2_stdcell.spice"; \
+	  sed -e 's|^\.include inc/stepper\.inc|.include stepper.inc|' -e 's|^\.include inc/|.include $(CURDIR)/benches/inc/|' \
+	    benches/stepper.sp | tail -n +2; } > $(SIGNOFF_DIR)/run.sp
+	@{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  for f in $(STEPPER_OSDI); do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$f.osdi"; done; \
+	  echo "osdi $(CURDIR)/build/model/olegrayladder.osdi"; } > $(SIGNOFF_DIR)/.spiceinit
+	@cd $(SIGNOFF_DIR) && ngspice -b run.sp > run.log 2>&1
+	@vvp -n build/rtl/ogl_stepper_reset.vvp > $(SIGNOFF_DIR)/reset.log 2>&1
+	@python3 measure/stepper.py $(SIGNOFF_DIR)
+.PHONY: stepper-bench
+
+# The stepper through the kit's stock OpenROAD flow, then OpenSTA at the slow and fast corners with
+# the 5 % derate; prints route_violations, setup_slack_ns, hold_slack_ns (doc/flow.md)
+flow:
+	flow/run.sh
+.PHONY: flow
+
+# The Verilog-A model compiled by OpenVAF (model/olegrayladder.va; its rule is above)
+model: build/model/olegrayladder.osdi
+
+# The model's records (outside CI; doc/records.md): a long seeded code sequence through the stepper
+# and the model, and DNL/INL over 1000 model samples with the linearity runs' weight spread.
+# MODEL_CONFIG names the configuration that holds the model bench; SEED the sequence's seed.
+MODEL_CONFIG ?= signoff/olegrayladder.toml
+SEED ?= 7
+records: venv rtl
+	bash model/records.sh $(MODEL_CONFIG) $(SEED)
+.PHONY: model records
+
+# output noise of bias and buffer, an estimate from .noise (outside CI; the datasheet's noise lines)
+noise: venv
+	signoff sim benches/studies.toml noise --samples 0 -j 1
+
+# the datasheet's table and curves from the last sign-off run's records (RUN names that run)
+RUN ?= the last sign-off run in build/signoff
+datasheet: venv
+	$(PY) measure/datasheet_table.py build/signoff/olegrayladder/spec "$(RUN)" doc/datasheet.md
+	$(PY) measure/plot_datasheet.py build/signoff/olegrayladder/spec doc "$(RUN)"
+.PHONY: noise datasheet

@@ -86,9 +86,10 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
    * - R9 direct mode with a half-changed target
      - serious
      - target and direct sampled on clk in the stepper
-     - the stepper's self-checking bench and the flow's input delays
-     - none yet
-     - pending (stepper_bench, flow)
+     - the stepper's self-checking bench (direct loads land on the target, checked at every clock
+       edge; rows logic_bench, logic_checks) and the flow's input delays (row flow_setup)
+     - STEPPER_FIG
+     - STEPPER_STATUS
    * - first review, minor: supply order
      - minor
      - the driver's outputs low while VDDL is absent

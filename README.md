@@ -126,6 +126,12 @@ requirements.txt). Others:
 | make carry | the worst one-code steps alone at the three corners (doc/excursion.md) |
 | make crossings | each block's shortest bench at six crossings of the ranges (doc/crossings.md) |
 | make stepper-cases | the stepper's directed wake and ready cases in Icarus |
+| make stepper-bench | run by signoff's bench stepper: the stepper's self-checking bench around the model and its reset test |
+| make flow | the stepper through the kit's stock OpenROAD flow and OpenSTA at slow and fast (doc/flow.md) |
+| make model | the Verilog-A model compiled by OpenVAF (build/model/olegrayladder.osdi) |
+| make records | the model's long code-sequence record and its 1000-sample DNL/INL distribution (doc/records.md) |
+| make noise | the output-noise estimate from .noise (the datasheet's noise lines) |
+| make datasheet RUN="..." | the datasheet's table and curves from the last sign-off run in build/signoff |
 
 ## Architecture: where the design left the plan
 
@@ -168,7 +174,10 @@ The plan's blocks and ports stand. Simulation moved these choices:
 |---|---|
 | doc/core.md | the ladder, switches, compensation and drivers; static figures |
 | doc/buffer.md | bias and buffer; their figures; the DC sweeps |
-| doc/stepper.md | the stepper's pins, timing and directed cases |
+| doc/datasheet.md | the datasheet: pins, conditions, characteristics, curves, timing, limits |
+| doc/stepper.md | the stepper's pins, timing, directed cases, self-checking bench and reset test |
+| doc/flow.md | the stepper through the stock OpenROAD flow |
+| doc/model.md, doc/records.md | the Verilog-A model, its fit and agreement; its long records |
 | doc/layout.md | the drawing of ogl_core and its checks |
 | doc/excursion.md | the one-code step excursion by toggled bit, its mechanism and sensitivity |
 | doc/wire-resistance.md | the drawn core's wire resistance and a run with it |
@@ -180,8 +189,9 @@ The plan's blocks and ports stand. Simulation moved these choices:
 
 ## Project layout
 
-ip/ circuits (hand-written SPICE); rtl/ stepper and the writer of its synthesised cells; tb/
-stepper cases; layout/ the drawing, finger merge and wire resistance of ogl_core; benches/ ngspice
-decks (benches/inc/ shared supplies, pins, loads and DC guides); measure/ measurements (Python,
-numpy and scipy), tests/ their tests (tests/cases/ inputs, tests/faults/ planted faults); signoff/
+ip/ circuits (hand-written SPICE); model/ the Verilog-A model and its bench; rtl/ stepper and the
+writer of its synthesised cells; tb/ stepper cases and reset test; flow/ the stepper's flow;
+layout/ the drawing, finger merge and wire resistance of ogl_core; benches/ ngspice decks
+(benches/inc/ shared supplies, pins, loads and DC guides); measure/ measurements (Python, numpy
+and scipy), tests/ their tests (tests/cases/ inputs, tests/faults/ planted faults); signoff/
 configurations, the locked limits' copy and the pending list; doc/ documents.

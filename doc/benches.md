@@ -24,6 +24,7 @@ the DC point of a circuit of latches has no unique solution.
 | driver | one bit-6 driver at bit 6's load | driver.txt, measure/driver.py | driver_overlap, driver_supply_order, driver_gap_min, driver_gap_max, driver_rise |
 | switch_ron | one switch device of each bit | printed by the deck | switch_ron_budget, switch_ron_budget_hot_3v0 |
 | stepper_cases | the stepper in Icarus | printed by the bench | stepper_case_failures, stepper_case_checks |
+| stepper (command) | stepper (d_cosim) + the Verilog-A model; reset test in Icarus | stepper.txt, reset.log, measure/stepper.py | logic_bench, logic_checks, logic_reset |
 | carry (study) | top, the worst steps only | carry.txt, measure/carry.py | none (benches/studies.toml, `make carry`) |
 
 | include | what it puts in a deck |

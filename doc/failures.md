@@ -372,3 +372,77 @@ Then, with rst_n low from time 0, pd stayed low until the first clock edge: an R
 asynchronous clear sees no negedge at time 0, so the reset took effect only at that edge (a
 simulation effect; a flop's clear is a level in silicon). Fix: the bench asserts reset with a
 falling edge at 100 ns, as tb/ogl_stepper_wake_cases.sv does.
+
+## Flow: detailed routing took 116 s over one spacing violation
+
+Seen in the first run of the stepper through the stock flow (flow/config.mk with CORE_UTILIZATION
+30, pins on all four edges; 25 December, 13:22 UTC): the detailed router kept one Metal3 spacing
+violation between the clk pin and VDD from its third iteration to its nineteenth, and took 116 s
+wall of the flow's 166 s. Cause: the stock ring lies at the die's edge, and the via stacks from the
+Metal1 rails up to its TopMetal1 sides stand beside the pins placed on the left and right edges.
+Fix: pins on the top and bottom edges only (PLACE_PINS_ARGS); routing then took 26 s and ended
+clean, and the whole flow 85 s.
+
+## Flow: pd's 5 ns bound read -195 ns
+
+Seen in OpenSTA on the routed stepper (flow/sta.tcl, both corners): the path pd_req to pd missed
+its set_max_delay of 5 ns by 195 ns. Cause: pd also had the 200 ns output delay of the registered
+outputs, and at an output port OpenSTA takes the output delay off a max delay's required time.
+Fix: pd, combinational to the bias, has no output delay; it is bounded by set_max_delay 5 ns from
+pd_req and from clk (the reset synchroniser's edge), with no hold check.
+
+## Flow: per-corner slack and parasitics in OpenSTA
+
+report_worst_slack of this OpenROAD has no -corner (it has scenes): flow/sta.tcl prints
+report_checks -scenes CORNER -format slack_only instead, one table a corner and check. A second
+extract_parasitics and adjust_rc in the same session compounded the capacitance factor (the fast
+SPEF's capacitance came out at 0.80 of nominal, not 0.89, its resistance right): each corner's
+SPEF is written by a session of its own (flow/rc.tcl), and the slow and fast files were checked
+against the nominal one (1.11 and 0.89 on a net's capacitance and resistance).
+
+## Flow: 5 236 DRC items on a copied work folder
+
+Seen when KLayout's minimal deck ran on a copy of build/flow made to try the check (13:37 UTC):
+thousands of Metal1, Activ, GatPoly and contact spacing items. Cause: the copy re-streamed the GDS
+with the flow's klayout.lyt, whose LEF paths count from the DEF's folder; one level deeper, the
+cell LEF was not found, so every flipped row (FS) was placed one row low, onto its neighbour, with
+no warning. Fix: the check runs in build/flow itself, where the same deck finds density items only.
+
+## Model bench: transistor decks ran without their device models and exited 0
+
+Seen in the model bench's first hand run (tt, build/scratch/model/t1): every deck logged "Unknown
+model type psp103va - ignored" and ngspice still exited 0 after a few tenths of a second. Cause: the
+decks were run outside signoff, whose start-up file (SPICE_USERINIT_DIR) loads the kit's PSP
+models. Fix: model/bench.sh runs with signoff's start-up file plus the model's osdi, and fails a run
+whose log shows an error, an unknown model type or an unopened file, whatever ngspice's exit status.
+
+## Model: the tanh slew could not give the transistors' 20-80 % time
+
+Seen in measure/model_fit.py on the tt slew deck (build/scratch/model/t1): the buffer went from 20 %
+to 80 % of the 0 -> 127 step in 89 ns, while one pole at the loop's 1.75 MHz takes 127 ns however
+high sr is, so no sr solved it. Cause: after its slewing start the transistors' step closes faster
+than the small-signal loop. Fix: sr is the rate that gives the model the transistors' peak slope;
+the model's jump is then slower than the transistors' (doc/model.md).
+
+## Model: the fitted unit resistance traded with the weights
+
+Seen in tests/test_model.py: with the weights free and ru fitted to LAD alone, a network of 10 kOhm
+came back as 9.30 kOhm, the weights and switches making up the rest (LAD depends almost only on the
+ratios). Fix: ru from the core's largest VREFH current, then switches and weights fitted together;
+with ideal weights fixed the fit had failed on a planted weight of 0.002 (0.22 LSB off), as it would
+on any mismatch sample.
+
+## Model: 0.13 LSB at fast_hot from the buffer's offset alone
+
+Seen in the model bench at fast_hot (build/scratch/model/run3): agreement 0.127 LSB at code 127, the
+buffer's offset moving from -0.37 mV at code 0 to +0.24 mV at code 127 (stability deck). Fix: the
+offset as a line in the input level (vos, kcm) from the three codes' offsets: 0.031 LSB
+(build/scratch/model/run5).
+
+## Records: d_cosim ran with no stepper
+
+Seen in the first hand run of model/records.sp (build/scratch/model/rec1): "$root/build/rtl/
+ogl_stepper.vvp: Unable to open input file", the cosimulator with 0 inputs and outputs, ready never
+high. Cause: $ROOT is replaced by signoff, and the record runs outside it. Fix: model/records.sh
+inlines the bench includes with $ROOT replaced, and measure/records_seq.py fails a log with such a
+line.

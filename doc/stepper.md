@@ -48,3 +48,58 @@ stepper_case_failures and stepper_case_checks) prints `checks = N` and `failures
 
 Every rise of ready is checked against what came last, and a move of the code during a hold is a
 failure; a case that hangs is a failure at the 200 us time-out.
+
+## Self-checking bench and reset test
+
+signoff's command bench `stepper` (no corner: an RTL simulation with the model as the DAC; rows
+logic_bench, logic_checks and logic_reset at tt) runs `make stepper-bench`, which builds the stepper
+for d_cosim, the model (OpenVAF) and the reset test, then runs both in the bench's run folder. A
+failed simulation, a missing or short record, or a log with an error prints no figure and exits
+non-zero.
+
+**Bench** (benches/stepper.sp, ngspice): the stepper in d_cosim with kit buffers on every pin
+(inc/stepper.inc), driving the Verilog-A model with its default parameters into 5 pF. The AVS
+controller's reset, targets, direct loads and pd_req pulses come from benches/inc/stepper_stim.inc,
+written by benches/inc/make_stepper_stim.py from seed 7:
+
+| stimulus | count |
+|---|---|
+| reset, asserted with a falling edge at 0.1 us, released at 2.1 us | 1 |
+| targets, changed half a clock from the rising edge | 60: 44 walked (most 1 to 8 codes, some anywhere), 16 direct loads of one or two clocks |
+| pd_req pulses, anywhere in a walk or after it, edges at least 5 ns from a rising clock edge | 20: 12 shorter than a clock (10 to 450 ns), 8 of 0.5 to 2 us; 3 clock edges see direct high during the hold that one starts, and the load waits for the hold's end |
+| run | 1044 clocks, 522 us |
+
+measure/stepper.py reads the record (OUT, the Gray pins, pd, ready, pd_req, direct, the target pins,
+clk, VDDL; levels at VDDL/2) and counts checks and failures:
+
+| check | count | rule |
+|---|---|---|
+| each rising clock edge | one | in the hold (pd high at any time over the last 6 clocks: the wake synchroniser's 2 and WAKE_CYCLES 4) the code does not move; a direct load, or one met during the hold that has just ended, lands on the target; otherwise the code moves one Gray bit, one code toward the target, or stays at the target; the pins change only within 50 ns after an edge |
+| each rise of ready | two | pd low, and the code at the target while ready is high; OUT within 0.5 LSB of its settled value from the rise until 20 ns before ready falls, the settled value (OUT's mean over the last 100 ns of that time) within 2 LSB of ideal |
+| each new target away from the code, and each rise of pd_req, met with ready high | one | ready low within 20 ns |
+| each target held | one | reached with ready high before the target moves on |
+
+**Reset test** (tb/ogl_stepper_reset.sv, Icarus): every input and the clock unknown, then reset
+asserted; inputs known from mid-reset; then, four times, inputs left unknown for three clocks and
+reset asserted again, with pd_req and direct held 0 or 1 during the reset, the same for ten clocks
+after it, the other way for ten more, then a walk and a direct load; last, reset asserted while the
+clock is unknown and stopped. Every output bit (gray[6:0], pd, ready) is sampled every 10 ns from each
+reset's assertion until the inputs are made unknown again; an unknown or floating bit is one
+reset_unknown. It prints reset_samples (12120) and reset_unknowns.
+
+| figure | row | run build/scratch/stepper/run1 (3 min 35 s wall, one core) |
+|---|---|---|
+| stepper.failures | logic_bench, max 0 | 0 |
+| stepper.checks | logic_checks, min 1000 | 1296: 1044 clock edges (155 in a hold, 15 with direct high, 874 walking or at the target), 128 for 64 rises of ready, 63 falls, 61 targets |
+| stepper.reset_unknowns | logic_reset, max 0 | 0 |
+
+The planted logic fault tests/faults/gray_shift2.patch (the Gray conversion shifted by two, so a
+walked step can move two Gray bits) is aimed at logic_bench; in build/scratch/stepper/faults2
+(`signoff run --only faults` on a configuration of the stepper's rows alone, 5 min 54 s) it was
+caught with 901 failures against 0 in the clean run, which again gave 1296 checks and 0 reset
+unknowns.
+
+tests/test_stepper.py tests the checker on records written by a clock-by-clock copy of the rules
+above and on tests/cases/stepper/; tests/test_stepper_reset.py runs the reset test on the stepper
+and on two copies with a reset slip (the code register reset only on a clock edge; pd not covering
+the reset), which must give unknowns (280 and 725 when written).
