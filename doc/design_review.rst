@@ -7,7 +7,7 @@ its minor findings), the second review of the plan (cases 1-3), the review of th
 design (L1-L6 and its minor findings), and the review of the core's change of architecture for
 L4 (F1-F3), made by a helper with no part in that change.
 
-Unless a row names another run, a figure comes from the sign-off run of the clean-clone CI run of commit b70b6c8 (the README's
+Unless a row names another run, a figure comes from the sign-off run of the clean-clone CI run of commit f84b5b3 (the README's
 results table): the core extracted from its drawing (capacitance), the bias, buffer and stepper
 as schematic, the three sign-off corners, 20 seeded mismatch samples a corner where the row asks.
 
@@ -54,13 +54,13 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
        resistance as its own term
      - core_dc's superposition figure
      - 0.166 / 0.151 / 0.193 LSB (tt / slow_cold / fast_hot, core_dc, extracted, run v48dc)
-     - over the plan's 0.15 at the core; no row of the specification binds it; it must be held by
-       the model row (model_agreement, pending)
+     - over the plan's 0.15 at the core; the model carries it: model_agreement 0.0052 LSB at tt
+       (limit 0.3)
    * - R5 wake path and its start
      - serious
      - pd = pd_req or in_reset, combinational; the wake bench releases pd just after a clock edge
      - wake bench (row wake)
-     - 2268 ns (slow_cold; limit 3000)
+     - 2022 ns (slow_cold; limit 3000)
      - met
    * - R6 figures that pass vacuously
      - serious
@@ -75,21 +75,21 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - serious
      - bias and buffer into 5 pF, Tian's double injection between OUT and INN
      - stability bench (row phase_margin)
-     - 69.96 deg worst (fast_hot, 3.0 V; limit 55)
+     - 69.98 deg worst (fast_hot, 3.0 V; limit 55)
      - met
    * - R8 bias spread carried to the buffer
      - serious
      - phase margin at every corner, at 3.0, 3.3 and 3.6 V and at three input codes
      - stability and settling benches
-     - PM 69.96-73.55 deg; settle_jump 630 ns (slow_cold; limit 2000)
+     - PM 69.98-73.6 deg; settle_jump 630 ns (slow_cold; limit 2000)
      - met
    * - R9 direct mode with a half-changed target
      - serious
      - target and direct sampled on clk in the stepper
      - the stepper's self-checking bench (direct loads land on the target, checked at every clock
        edge; rows logic_bench, logic_checks) and the flow's input delays (row flow_setup)
-     - STEPPER_FIG
-     - STEPPER_STATUS
+     - 0 failures in 1296 checks; setup slack 3.73 ns at the worst of slow and fast
+     - met
    * - first review, minor: supply order
      - minor
      - the driver's outputs low while VDDL is absent
@@ -127,14 +127,14 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - the buffer's clamp and a tie of its second stage's gate to a replica held for a fixed RC
        time after PD falls (doc/buffer.md); the wake bench also wakes at code 0
      - wake bench (row wake_code0); startup bench case 3 (code-0 peak)
-     - 1549 ns (slow_cold; limit 3000)
+     - 1508 ns (slow_cold; limit 3000)
      - met
    * - second review, case 3: ready rose while the output could be far from target
      - serious
      - ready registered, cleared at once by pd, rising one clock after a walked step, four after a
        direct load, five after the synchronised wake release
      - stepper_cases; wake bench (row ready_after_settled)
-     - ready at least 1213 ns after OUT settled (slow_cold)
+     - ready at least 1459 ns after OUT settled (slow_cold)
      - met
    * - L1 linearity sweep without a value at fast_hot (solver path)
      - serious
@@ -157,7 +157,7 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
        0.502, 0.8 and 1.098 V, every supply
      - stability bench (row phase_margin); a scratch operating point at fast_hot, 3.0 V, code 127
        (doc/buffer.md)
-     - tail 0.13 V above Vdsat at code 127, current 1.8 % lower than at code 0; PM 69.96 deg worst
+     - tail 0.13 V above Vdsat at code 127, current 1.8 % lower than at code 0; PM 69.98 deg worst
      - met
    * - L4 one-code step excursion followed the switch width
      - serious
@@ -165,7 +165,7 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
        (ogl_comp), MIM caps at the midpoints of legs 6 and 5 (doc/excursion.md,
        doc/attempts/step_glitch_stretch.md)
      - ramp bench (rows step_glitch, step_glitch_stretch); per-bit table in doc/excursion.md
-     - 0.255 mV worst (fast_hot, bit 4 up; extracted core); limits 2.3 and 1.2 mV
+     - 0.254 mV worst (fast_hot; extracted core); limits 2.3 and 1.2 mV
      - met, the stretch row too
    * - L5 wire resistance unseen by extraction; gate nets near the ladder
      - serious
@@ -181,15 +181,16 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - DC sweeps as one dc analysis; KLU on the ramp; the longest benches start first; both
        configurations in parallel
      - .ci/run prints wall and CPU time
-     - 26 min 29 s wall, 94.7 core-minutes of CPU on 8 cores (commit b70b6c8; 34 min at 7b3b90a,
-       its ramp at slow_cold 30 min of it)
+     - 29 min 44 s wall, 109.1 core-minutes of CPU on 8 cores (commit f84b5b3, with the model,
+       stepper and flow benches; 34 min at 7b3b90a, its ramp at slow_cold 30 min of it)
      - met
    * - L, minor: the power window held low codes only
      - minor
      - the power bench takes the worst of a walking window at codes 38-46 and a window dithering the
        carry 63<->64 (bit 6 and ogl_comp toggling every clock)
      - power bench (row power)
-     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt)
+     - 505.6 uW in the carry window, 347 uW at the peak codes (tt; the buffer's wake replica
+       adds about 50 uW)
      - met
    * - L, minor: gap 0.98 ns at slow_cold before drawn loads
      - minor
@@ -213,9 +214,9 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
    * - L, minor: HV gates see VDDH up to 3.6 V against the 3.3 V rating
      - minor
      - none in the circuit: the HV devices are the kit's for this supply; the datasheet states it
-     - datasheet
+     - datasheet, Limits
      - --
-     - pending (datasheet)
+     - stated
    * - F1 switch budget missed hot at 3.0 V (bits 1 and 0 rounded down)
      - minor
      - every switch widened by a fifth (48, 48, 24, 12, 6, 4, 2 units); the case kept as the row
@@ -227,7 +228,8 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - minor
      - the carry window (see the power row above)
      - power bench
-     - 452.5 uW in the carry window, 294.1 uW at the peak codes (tt)
+     - 505.6 uW in the carry window, 347 uW at the peak codes (tt; the buffer's wake replica
+       adds about 50 uW)
      - met
    * - F3 ogl_comp's gate load stated as 2 %
      - doc
@@ -239,5 +241,5 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - --
      - the model carries each bit's switch resistance (see R4)
      - model_agreement
-     - see R4
-     - pending (model)
+     - 0.0052 LSB at tt
+     - met

@@ -2,12 +2,12 @@
 
     python3 measure/plot_ramp.py RAMP_TXT PNG [--table]
 
-RAMP_TXT is the bench's ramp.txt (schematic run; its folder's run.log is checked as by
+RAMP_TXT is the bench's ramp.txt (core extracted; its folder's run.log is checked as by
 measure/ramp.py). PNG gets three panels: OUT against time; OUT around the major carry 63 -> 64
 and back, from 50 ns before to 450 ns after each G6 pin edge (up to the next clock), against the
 two codes' ideal levels; and each held code's settled error (OUT's mean over the last 20 ns before
 the next pin edge, less VREFL + (VREFH-VREFL)(2B+1)/256) in LSB, walking up and walking down. The
-title names the run's folder (its corner) and says schematic. With --table, the transfer is
+title names the run's folder (its corner) and says the core is extracted. With --table, the transfer is
 printed on stdout: code, settled OUT in mV and its error in LSB, walking up and walking down.
 Any failed check exits 1.
 """
@@ -51,7 +51,7 @@ def plot(data, walks, png, corner):
     top.plot(t * 1e6, out, lw=0.8, color="tab:blue")
     top.set_xlabel("time (us)")
     top.set_ylabel("OUT (V)")
-    top.set_title(f"Walk 0 -> 127 -> 0 at 2 MHz into 5 pF: ramp bench, {corner} (schematic)", fontsize=9)
+    top.set_title(f"Walk 0 -> 127 -> 0 at 2 MHz into 5 pF: ramp bench, {corner} (core extracted)", fontsize=9)
     top.grid(alpha=0.3)
     # the major carry: bit 6 toggles at 63 -> 64 and 64 -> 63
     vddl = data["vddl"]

@@ -59,43 +59,48 @@ The stepper's pins and timing: doc/stepper.md.
 
 ## Results
 
-Sign-off run: `signoff run` of both configurations in the clean-clone CI run of commit b70b6c8
-(26 min 29 s wall, 94.7 core-minutes of CPU on 8 cores; olegrayladder SIGNOFF OPEN, ogl_core
-SIGNOFF PASS). signoff's table says "met on the schematic" for these rows because the bias and
-buffer are not drawn. The core is simulated as extracted from its drawing (layout/ogl_core.py;
-capacitance, one card a device), the bias, buffer and stepper as schematic; no figure comes from
-the model, which is not written yet. Mismatch: 20 seeded samples at each corner where the row asks
-for them. Worst over the three corners (tt; slow_cold ss, 3.0 V, -20 C; fast_hot ff, 3.6 V, 110 C)
-unless the row names one.
+Sign-off run: `signoff run` of both configurations in the clean-clone CI run of commit f84b5b3
+(29 min 44 s wall, 109.1 core-minutes of CPU on 8 cores): olegrayladder SIGNOFF PASS, ogl_core
+SIGNOFF PASS. The core is simulated as extracted from its drawing (layout/ogl_core.py;
+capacitance, one card a device), the bias, buffer and stepper as schematic or RTL; signoff's table
+says "met on the schematic" for those rows because the bias and buffer are not drawn. Mismatch: 20
+seeded samples at each corner where the row asks for them. Worst over the three corners (tt;
+slow_cold ss, 3.0 V, -20 C; fast_hot ff, 3.6 V, 110 C) unless the row names one. The datasheet
+(doc/datasheet.md) gives minimum, typical and maximum from the same run.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| function_tt: settled error over the walk 0 -> 127 -> 0 | <= 1 LSB | 0.069 LSB | tt | met |
-| function: the same at every corner | <= 2 LSB | 0.076 LSB | slow_cold | met |
-| step_glitch: one-code step beyond its end values | <= 2.3 mV | 0.255 mV | fast_hot (tt 0.127) | met |
-| step_glitch_stretch | <= 1.2 mV | 0.255 mV | fast_hot | met (stretch) |
-| dnl, endpoint fit, at OUT | <= 0.5 LSB | 0.244 LSB | fast_hot sample 9, 60 of 60 runs | met |
-| inl, endpoint fit, at OUT | <= 1 LSB | 0.159 LSB | fast_hot sample 9 | met |
-| offset_stretch, 3 sigma | +-12 mV | 9.85 mV | fast_hot | met (stretch) |
-| settle_step | <= 300 ns | 144 ns | slow_cold | met |
-| settle_jump | <= 2000 ns | 630 ns | slow_cold | met |
-| wake (worse of codes 127 and 0) | <= 3000 ns | 2268 ns | slow_cold | met |
-| startup | <= 1500 ns | 488 ns | slow_cold | met |
-| phase_margin, 3.0 / 3.3 / 3.6 V, codes 0 / 64 / 127 | >= 55 deg | 70.0 deg | fast_hot, 3.0 V | met |
-| power (VDDH, VDDL, VREFH; stepper as kit cells) | <= 700 uW | 452.5 uW | tt, carry window | met |
-| core_dnl (ogl_core alone, at LAD) | <= 0.5 LSB | 0.188 LSB | fast_hot sample 5 | met |
-| model_agreement, logic_*, flow_* | | | | pending: not built yet |
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| function_tt: settled error over the walk 0 -> 127 -> 0 | <= 1 LSB | 0.069 LSB | tt | core extracted | met |
+| function: the same at every corner | <= 2 LSB | 0.076 LSB | slow_cold | core extracted | met |
+| step_glitch: one-code step beyond its end values | <= 2.3 mV | 0.254 mV | fast_hot (tt 0.127) | core extracted | met |
+| step_glitch_stretch | <= 1.2 mV | 0.254 mV | fast_hot | core extracted | met (stretch) |
+| dnl, endpoint fit, at OUT | <= 0.5 LSB | 0.244 LSB | fast_hot sample 9, 60 of 60 runs | core extracted | met |
+| inl, endpoint fit, at OUT | <= 1 LSB | 0.159 LSB | fast_hot sample 9 | core extracted | met |
+| offset_stretch, 3 sigma | +-12 mV | 9.85 mV | fast_hot | core extracted | met (stretch) |
+| settle_step | <= 300 ns | 144 ns | slow_cold | core extracted | met |
+| settle_jump | <= 2000 ns | 630 ns | slow_cold | core extracted | met |
+| wake (worse of codes 127 and 0) | <= 3000 ns | 2022 ns | slow_cold | core extracted | met |
+| startup | <= 1500 ns | 585 ns | slow_cold | schematic | met |
+| phase_margin, 3.0 / 3.3 / 3.6 V, codes 0 / 64 / 127 | >= 55 deg | 70.0 deg | fast_hot, 3.0 V | schematic | met |
+| power (VDDH, VDDL, VREFH; stepper as kit cells) | <= 700 uW | 505.6 uW | tt, carry dithered | core extracted | met |
+| model_agreement | <= 0.3 LSB | 0.0052 LSB | tt, code 127 | model against core extracted | met |
+| logic_bench, logic_checks | 0 failures, >= 1000 checks | 0 in 1296 | seeded run | RTL, model as DAC | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
+| flow_violations, flow_setup, flow_hold | 0; >= 0 ns; >= 0 ns | 0; 3.73 ns; 0.10 ns | slow 125 C / fast -40 C Liberty | stock flow, OpenSTA | met |
+| core_dnl (ogl_core alone, at LAD) | <= 0.5 LSB | 0.188 LSB | fast_hot sample 5 | core extracted | met |
 
 The project's own rows (review findings), same run: bit 6's gates both high at most 0.075 V (limit
 0.8 V), in the walk at most 0.029 V; non-overlap gap 0.64-0.82 ns (0.3-1 ns); turn-on edge 0.154
 ns (0.3 ns); supply order 0.073 V (0.8 V); switch budget/Ron at least 1.81 (1), 1.25 hot at 3.0 V
-(1); start-up current at least 0.9 of a live copy's; wake at code 0 1549 ns (3000 ns); ready at
-least 1213 ns after OUT settled (>= 0); OUT within 0.0001 mV of VREFL without VDDL (20 mV); the
-stepper's 24 directed cases with no failure. ogl_core: DRC clean, LVS match, 447.0 x 584.1 um.
+(1); start-up current at least 0.9 of a live copy's; wake at code 0 1508 ns (3000 ns); OUT's
+overshoot at a wake 39.8 mV (60 mV); ready at least 1459 ns after OUT settled (>= 0); OUT within
+0.0001 mV of VREFL without VDDL (20 mV); the model's GBW 1.75 MHz (1.2-2.3 MHz); the stepper's 24
+directed cases with no failure. ogl_core: DRC clean, LVS match, 447.0 x 584.1 um. Faults, each
+caught: the start-up kick gated wrong (startup_live), the Miller capacitor at half size
+(model_gbw), the Gray conversion shifted by two (logic_bench), a leg drawn one unit short (LVS).
 
-Rows not met yet, and parts of the specification not built yet, are listed with their reasons in
-signoff/pending; CI prints that list. doc/crossings.md holds the rows at six crossings of the ranges
-outside the three corners (core extracted, no mismatch).
+signoff/pending lists what is not met or not built; it is empty. doc/crossings.md holds the rows at
+six crossings of the ranges outside the three corners (core extracted, no mismatch).
 
 ## Sign-off
 
@@ -157,8 +162,12 @@ The plan's blocks and ports stand. Simulation moved these choices:
   sets the wake hold asynchronously, so a pd_req pulse shorter than a clock and the end of reset
   both start it (doc/design_review.rst).
 - Buffer wake: the output clamp and a tie of the second stage's gate to a replica are held for a
-  fixed RC time after PD falls, so a wake at code 0 (2 mV above the clamp) does not jump
-  (doc/buffer.md).
+  fixed RC time after PD falls, so a wake at code 0 (2 mV above the clamp) does not jump; the
+  replica is four units, twice the tail, so a wake far from VREFL does not overshoot (0.43 V with
+  one unit; doc/buffer.md, doc/failures.md).
+- The model's ladder is per-bit weights plus the rail-swapping network with each bit's switch
+  resistance on each rail, solved in the model, rather than weights alone (doc/model.md); its
+  settling is not fitted, so the datasheet's settling figures are the transistors'.
 - Benches with the whole circuit ramp both supplies from 0 over 1 us: at full supply the DC point of
   a circuit of latches has no unique solution. The DC sweeps (linearity, core_dc) are one guided dc
   analysis, every code's latch guesses from its pins and the bias guesses carried from code to

@@ -32,8 +32,9 @@ with a rhigh RD (1/22 um) in the diode's drain so both mirror halves see the sam
 7 units of 12/4 um (M6) against 7 pMOS bias units (M7); Cc 1.4 pF cap_cmim with a nulling resistor
 in rhigh (1/10 um). INN is a port: the top closes OUT to INN. Power-down: PB at VDDH turns the tail
 and M7 off, OUT is clamped to VREFL, and until LIVE the clamp stays on and N1 is tied to R6, a
-full-size replica of the output unit fed by one bias unit (always on, ~5 uA at tt), so that the
-output stage comes up balanced; LIVE comes from a fixed RC on PDH (rhigh 0.5/300 um, 1 pF).
+replica of four output units fed by four bias units (always on, ~22 uA at tt), so that the output
+stage comes up balanced even while the first stage, unbalanced by a wake far from VREFL, pulls its
+whole tail current out of N1 (doc/failures.md); LIVE comes from a fixed RC on PDH (rhigh 0.5/300 um, 1 pF).
 
 Input range at the fast_hot corner and 3.0 V (scratch operating points of the stability circuit,
 not in CI): with the input at code 127 (1.098 V) the tail keeps 0.13 V above its Vdsat (0.35 V)
@@ -43,13 +44,17 @@ Vdsat of 0.56 V at code 127 and lost 17 % of the tail current (review L3; the fa
 
 ## Figures
 
-Startup bench (benches/startup.sp, measure/startup.py; `signoff sim ... startup --samples 0`):
+Startup bench (benches/startup.sp, measure/startup.py), the sign-off in the clean-clone CI run of
+commit f84b5b3:
 
 | corner | start_ns | fast ramp | slow ramp | PD release | wake0_peak_mv | wake0_settle_ns | bias_ua | buffer_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 364 | 5 | 0 | 364 | 7.2 | 1096 | 12.9 | 53.6 |
-| slow_cold | 488 | 214 | 0 | 488 | 5.6 | 1620 | 7.3 | 26.9 |
-| fast_hot | 278 | 0 | 0 | 278 | 21.5 | 633 | 37.6 | 177.5 |
+| tt | 431 | 87 | 0 | 431 | 5.9 | 1081 | 12.9 | 69.7 |
+| slow_cold | 585 | 293 | 0 | 585 | 5.3 | 1587 | 7.3 | 35.0 |
+| fast_hot | 324 | 0 | 0 | 324 | 11.5 | 628 | 37.6 | 230.8 |
+
+The four-unit wake replica (above) loads PB with three more gates and draws three more units: the
+start-up is 70-100 ns slower and the buffer's current about 30 % higher than with one unit.
 
 start_ns is the worst case, from the supply reaching its final value or PD's falling edge to the
 reference-branch current within 2 % of its final; every case's final current is at least 90 % of a
@@ -84,22 +89,22 @@ VDDH up in 1 us with VDDL at 0 until 20 us, then VDDL up in 1 us with PD asserte
 (tt / slow_cold / fast_hot), PDH at VDDH (lowest ratio 0.9998), VDDH drawing 0.01-0.04 uA. With the
 first cut's shifter (an ogl_driver) the same bench gave 144 mV, PDH at 0 and 65 uA (tt, scratch).
 
-Wake bench (benches/wake.sp, the whole circuit with the stepper in Icarus): wake_ns 1419 / 2268 /
-722 ns, wake at code 0 1082 / 1549 / 634 ns, ready after settled by 2062 / 1213 / 2598 ns (tt /
-slow_cold / fast_hot). Settling bench at slow_cold (benches/settling.sp): one-code step 144 ns,
+Wake bench (benches/wake.sp, the whole circuit with the stepper in Icarus; the same run): wake_ns
+1296 / 2022 / 699 ns, wake at code 0 1066 / 1508 / 628 ns, OUT's overshoot 25.3 / 39.8 / 11.5 mV,
+ready after settled by 2166 / 1459 / 2603 ns (tt / slow_cold / fast_hot). Settling bench at slow_cold (benches/settling.sp): one-code step 144 ns,
 jump 630 ns, slew 2.28 V/us up, 2.29 V/us down.
 
-Power bench (benches/power.sp, tt, the core extracted, the stepper as kit cells; `signoff sim ...
-power --corner tt`, run build/scratch/me/pw_klu of 2026-12-25): three windows at 2 MHz, codes ~2..10
+Power bench (benches/power.sp, tt, the core extracted, the stepper as kit cells; the same run):
+three windows at 2 MHz, codes ~2..10
 walking up (lo), 39..46 walking up after a direct load to 38 (peak: VREFH's current is highest at
 codes 42 and 85), and 63 and 64 by turns each clock after a direct load to 63 (carry: bit 6's
 drivers, switches and compensation toggling every clock):
 
 | window | VDDH uW | VDDL uW | VREFH uW | active uW |
 |---|---|---|---|---|
-| lo | 238.4 | 1.7 | 39.8 | 279.9 |
-| peak | 238.2 | 1.9 | 53.9 | 294.1 |
-| carry | 393.1 | 5.1 | 54.3 | 452.5 (active_uw, limit 700) |
+| lo | 291.6 | 1.7 | 39.8 | 333.0 |
+| peak | 291.4 | 1.9 | 53.9 | 347.2 |
+| carry | 446.2 | 5.1 | 54.3 | 505.6 (active_uw, limit 700) |
 
 The carry window is the worst: each bit-6 toggle draws about 77 pJ from VDDH, so a regulator loop
 that dithers across the major carry every clock costs some 155 uW more than one that walks.

@@ -11,18 +11,18 @@ direction (step_excursion_b6_up_mv ... step_excursion_b0_down_mv).
 Ramp bench (benches/ramp.sp: stepper, bias, core, buffer into 5 pF, walk 0 -> 127 -> 0 at 2 MHz),
 the core extracted from its drawing (capacitance; switches of 48, 48, 24, 12, 6, 4, 2 units,
 ogl_comp on bits 6 and 5), bias and buffer as schematic, no mismatch; the sign-off's ramp in the
-clean-clone CI run of commit b70b6c8. mV:
+clean-clone CI run of commit f84b5b3. mV:
 
 | toggled bit | tt up | tt down | slow_cold up | slow_cold down | fast_hot up | fast_hot down |
 |---|---|---|---|---|---|---|
-| 6 | 0.127 | 0.000 | 0.100 | 0.003 | 0.159 | 0.003 |
+| 6 | 0.127 | 0.000 | 0.100 | 0.003 | 0.159 | 0.004 |
 | 5 | 0.112 | 0.060 | 0.105 | 0.044 | 0.254 | 0.076 |
-| 4 | 0.115 | 0.000 | 0.089 | 0.003 | 0.255 | 0.004 |
-| 3 | 0.079 | 0.032 | 0.063 | 0.021 | 0.154 | 0.041 |
-| 2 | 0.051 | 0.031 | 0.040 | 0.021 | 0.060 | 0.039 |
+| 4 | 0.115 | 0.000 | 0.089 | 0.003 | 0.254 | 0.004 |
+| 3 | 0.079 | 0.032 | 0.064 | 0.021 | 0.153 | 0.041 |
+| 2 | 0.051 | 0.031 | 0.040 | 0.021 | 0.061 | 0.039 |
 | 1 | 0.020 | 0.005 | 0.011 | 0.003 | 0.031 | 0.008 |
 | 0 | 0.012 | 0.000 | 0.009 | 0.003 | 0.018 | 0.004 |
-| worst | 0.127 |  | 0.105 |  | 0.255 | 
+| worst | 0.127 |  | 0.105 |  | 0.254 | 
 
 The same run: settled error at most 0.069 / 0.076 / 0.051 LSB (tt / slow_cold / fast_hot), bit 6's
 gap at least 0.611 / 0.702 / 0.588 ns, bit 6's gates both high at most 0.021 / 0.016 / 0.029 V.
