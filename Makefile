@@ -111,7 +111,6 @@ benches/inc/stepper_stim.inc: benches/inc/make_stepper_stim.py
 # signoff's command bench "stepper": benches/stepper.sp (the stepper in d_cosim, the model as the DAC)
 # and the reset test, both in SIGNOFF_DIR; measure/stepper.py prints failures, checks and
 # reset_unknowns, or nothing and exits non-zero
-STEPPER_OSDI := mosvar psp103 psp103_nqs r3_cmc
 stepper-bench: rtl build/model/olegrayladder.osdi build/rtl/ogl_stepper_reset.vvp benches/inc/stepper_stim.inc
 	@test -n "$(SIGNOFF_DIR)" -a -f "$(SIGNOFF_HEADER)" || { echo "stepper-bench: run by signoff's bench stepper (no SIGNOFF_DIR or SIGNOFF_HEADER)" >&2; exit 1; }
 	@rm -f $(SIGNOFF_DIR)/stepper.txt $(SIGNOFF_DIR)/run.log $(SIGNOFF_DIR)/reset.log
@@ -120,10 +119,9 @@ stepper-bench: rtl build/model/olegrayladder.osdi build/rtl/ogl_stepper_reset.vv
 	  echo ".include $(CELLS)/spice/sg13g2_stdcell.spice"; \
 	  sed -e 's|^\.include inc/stepper\.inc|.include stepper.inc|' -e 's|^\.include inc/|.include $(CURDIR)/benches/inc/|' \
 	    benches/stepper.sp | tail -n +2; } > $(SIGNOFF_DIR)/run.sp
-	@{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
-	  for f in $(STEPPER_OSDI); do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$f.osdi"; done; \
-	  echo "osdi $(CURDIR)/build/model/olegrayladder.osdi"; } > $(SIGNOFF_DIR)/.spiceinit
-	@cd $(SIGNOFF_DIR) && ngspice -b run.sp > run.log 2>&1
+	@test -f "$(SPICE_USERINIT_DIR)/.spiceinit" || { echo "stepper-bench: no ngspice start-up file from signoff" >&2; exit 1; }
+	@{ cat "$(SPICE_USERINIT_DIR)/.spiceinit"; echo "osdi $(CURDIR)/build/model/olegrayladder.osdi"; } > $(SIGNOFF_DIR)/.spiceinit
+	@cd $(SIGNOFF_DIR) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1
 	@vvp -n build/rtl/ogl_stepper_reset.vvp > $(SIGNOFF_DIR)/reset.log 2>&1
 	@python3 measure/stepper.py $(SIGNOFF_DIR)
 .PHONY: stepper-bench

@@ -26,14 +26,14 @@ setplot noise1
 * dec 20 from 1 Hz: point 60 is 1 kHz, point 100 is 100 kHz
 let f_1k = frequency[60]
 let f_100k = frequency[100]
-let en_1k_nv = onoise_spectrum[60]*1e9
-let en_100k_nv = onoise_spectrum[100]*1e9
-echo "f_1k = $&f_1k"
-echo "f_100k = $&f_100k"
-echo "en_1k_nv = $&en_1k_nv"
-echo "en_100k_nv = $&en_100k_nv"
+let en_1k = onoise_spectrum[60]
+let en_100k = onoise_spectrum[100]
+echo "f_1k $&f_1k" > noise.txt
+echo "f_100k $&f_100k" >> noise.txt
+echo "en_1k $&en_1k" >> noise.txt
+echo "en_100k $&en_100k" >> noise.txt
 setplot noise2
-let noise_uv_rms = onoise_total*1e6
-echo "noise_uv_rms = $&noise_uv_rms"
+let total = onoise_total
+echo "total $&total" >> noise.txt
 .endc
 .end

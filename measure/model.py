@@ -45,8 +45,9 @@ def settling(folder):
     check_run(folder)
     need = ["time", "out"] + [f"g{bit}" for bit in range(7)] + ["vddl"]
     times = settle.analyse(read_table(os.path.join(folder, "settling.txt"), need))["times"]
-    if (63, 64) not in times:
-        raise Fail(f"{folder}: the step 63 -> 64 was not timed")
+    for step in ((63, 64), (0, 127)):
+        if step not in times:
+            raise Fail(f"{folder}: the step {step[0]} -> {step[1]} was not timed")
     return times[(63, 64)], times[(0, 127)]
 
 

@@ -4,6 +4,7 @@ run's corner. Reads, in the run folder:
   core/run.log     its log, with "irefh_max_ua = value", the largest current from VREFH
   loop/            the buffer's return ratio at codes 0, 64, 127 and its offsets (benches/stability.sp)
   slew/slew.txt    the buffer's step from code 0 to code 127 and back (model/slew.sp): time out vin
+Each run's log must show no simulator error and no transient operating point (model.check_run).
 Writes model.sp (the .model card and a subcircuit olegrayladder around the model) and params.txt
 ("name value" a line), and prints the parameters as figures.
 
@@ -28,7 +29,8 @@ from scipy.optimize import brentq, least_squares
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from linearity import read_codes  # noqa: E402
-from oglmeas import LSB, NBITS, Fail, check_log, figures, read_table, run_dir  # noqa: E402
+from oglmeas import LSB, NBITS, Fail, figures, read_table, run_dir  # noqa: E402
+from model import check_run  # noqa: E402
 import stability  # noqa: E402
 
 VREFH_SRC, VREFL_SRC, RREF = 1.1, 0.5, 5.0
@@ -162,7 +164,7 @@ def offset_line(offsets):
 
 def parameters(folder):
     """{name: value} of the model's parameters, from the run folder's block simulations."""
-    text = check_log(os.path.join(folder, "core"))
+    text = check_run(os.path.join(folder, "core"))
     found = re.findall(r"^irefh_max_ua = (\S+)$", text, re.M)
     if len(found) != 1:
         raise Fail("core/run.log: no single line 'irefh_max_ua = value'")
@@ -171,10 +173,11 @@ def parameters(folder):
     except ValueError:
         raise Fail(f"core/run.log: irefh_max_ua = {found[0]} is not a number") from None
     ladder = fit_ladder(read_codes(os.path.join(folder, "core", "codes.txt")), irefh_max)
+    check_run(os.path.join(folder, "loop"))
     loop = dict(stability.measure(os.path.join(folder, "loop")))
     gbw = loop[f"ugf_c{GBW_CODE}_hz"]
     vos, kcm = offset_line({code: loop[f"offset_c{code}_mv"] * 1e-3 for code in stability.CODES})
-    check_log(os.path.join(folder, "slew"))
+    check_run(os.path.join(folder, "slew"))
     slew = read_table(os.path.join(folder, "slew", "slew.txt"), ["time", "out"], min_rows=100)
     sr_up, sr_down = fit_slew(slew["time"], slew["out"], gbw)
     params = {f"w{i}": ladder["w"][i] for i in reversed(range(NBITS))}

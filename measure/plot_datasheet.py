@@ -37,6 +37,15 @@ JUMPS = ((16.0, "0 -> 127"), (23.0, "127 -> 0"))
 WAKE_127 = 20.27
 
 
+def finish(fig, axes, png, which="major"):
+    """Grid on every panel, then the picture written whole."""
+    for axis in axes:
+        axis.grid(alpha=0.3, which=which)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
 def linearity_runs(spec):
     """{corner: [(dnl, inl), ...]} from every linearity sample folder."""
     runs = {corner: [] for corner in CORNERS}
@@ -61,13 +70,9 @@ def plot_linearity(spec, png, run):
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
     top.legend(fontsize=7, loc="upper right")
     top.set_title(f"Endpoint-fit DNL and INL at OUT: linearity bench, {run}\n({SOURCE})", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
+    finish(fig, (top, bottom), png)
 
 
 def edge_window(data, t_edge, before, after):
@@ -99,12 +104,9 @@ def plot_steps(spec, png, run):
     right.set_ylabel("OUT (V)")
     right.set_title("direct jumps", fontsize=8)
     for axis in (left, right):
-        axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
     fig.suptitle(f"Settling bench at slow_cold (ss, 3.0 V, -20 C) into 5 pF, {run} ({SOURCE})", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
+    finish(fig, (left, right), png)
 
 
 def plot_wake(spec, png, run):
@@ -126,13 +128,9 @@ def plot_wake(spec, png, run):
     top.set_ylabel("OUT (V)")
     bottom.set_ylabel("ready (V)")
     bottom.set_xlabel("time from pd_req's fall (us)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
     top.legend(fontsize=7)
     top.set_title(f"Wake at code 127: wake bench, {run}\n({SOURCE}, stepper in RTL)", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
+    finish(fig, (top, bottom), png)
 
 
 def plot_loop(spec, png, run):
@@ -147,13 +145,9 @@ def plot_loop(spec, png, run):
     top.set_ylabel("loop gain (dB)")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3, which="both")
     top.legend(fontsize=7)
     top.set_title(f"Buffer loop gain into 5 pF, 3.3 V, input at code 64: stability bench, {run}\n(schematic)", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
+    finish(fig, (top, bottom), png, which="both")
 
 
 def main(argv):

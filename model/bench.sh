@@ -23,15 +23,11 @@ deck() {
         sed -e '1d' -e "s#^\.include inc/#.include $ROOT/benches/inc/#" -e '/^\.include \.\.\/ip\//d' "$body"
     } > "$DIR/$name/run.sp"
 }
-# a run fails on ngspice's exit status or on an error in its log
+# a run fails on ngspice's exit status here, on an error in its log in measure/model_fit.py and
+# measure/model.py
 run() {
     (cd "$DIR/$1" && ngspice -b run.sp > run.log 2>&1) || { echo "error: ngspice failed in $1 (run.log)" >&2; exit 1; }
-    if grep -qE "$ERRORS" "$DIR/$1/run.log"; then
-        echo "error: $1/run.log: $(grep -m1 -E "$ERRORS" "$DIR/$1/run.log")" >&2
-        exit 1
-    fi
 }
-ERRORS='^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|Unknown model type|Unable to open|no such command|^Undefined parameter'
 
 
 # the top without its includes (its blocks come from signoff's cells)

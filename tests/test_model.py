@@ -205,6 +205,15 @@ def test_fit_script_missing_current_fails(tmp_path):
     assert fails(run_script(FIT, folder))
 
 
+@pytest.mark.parametrize("run", ["core", "loop", "slew"])
+def test_fit_script_simulator_error_fails(tmp_path, run):
+    # a block's run whose log names an error gives no parameters
+    folder, _ = fit_folder(tmp_path)
+    log = folder / run / "run.log"
+    log.write_text(log.read_text() + "doAnalyses: TRAN:  Timestep too small\n")
+    assert fails(run_script(FIT, folder))
+
+
 def test_fit_script_missing_slew_log_fails(tmp_path):
     folder, _ = fit_folder(tmp_path, slew_log=None)
     assert fails(run_script(FIT, folder))

@@ -39,6 +39,11 @@ asks, so its figure is the worst of the three supplies and its three input codes
 Every row holds at every crossing. The settling rows are the specification's at the slow corner
 alone; at the crossings they are printed for the record.
 
+The run predates the buffer's wake replica at four units (doc/failures.md). At the three corners
+(the sign-off runs of b70b6c8 and f84b5b3) that change made the start-up 70-100 ns slower and the
+code-0 wake peak smaller (21.5 to 11.5 mV at fast_hot); the other figures of this table moved by
+less than 1 % there. The crossings were not rerun.
+
 What the crossings changed: the review of the core's change found the switch budget missed hot at
 3.0 V (0.844 with bits 1 and 0 at 2 and 1 units, fast and hot with bcs passives; 0.853 for bits 6 to
 2 at ss, 110 C, bcs), so every switch was widened by a fifth (bits 6..0 at 48, 48, 24, 12, 6, 4, 2

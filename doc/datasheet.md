@@ -114,8 +114,8 @@ Figures from other runs, each named:
 | stepper's self-checking bench | seeded targets, direct loads, pd_req pulses | 0 failures in 1296 checks; 0 unknown outputs in 12120 samples of the reset test | RTL with the model as the DAC (the same run) |
 | stepper through the stock flow | slow 1.08 V 125 C / fast 1.32 V -40 C, 5 % derate | 0 routing violations; setup slack 3.73 / 4.48 ns, hold 0.26 / 0.10 ns; 196 cells, 117 x 117 um die | OpenROAD flow and OpenSTA (the same run; doc/flow.md) |
 | VREFH current over the codes | tt / slow_cold / fast_hot | 12.5 .. 52.4 / 11.5 .. 48.0 / 13.7 .. 57.2 uA | transistors, core extracted alone (core_dc, doc/core.md) |
-| output noise density at 1 kHz / 100 kHz | tt, code 64 | 225 / 79 nV/rtHz | estimate: .noise, bias and buffer schematic with one rppd unit as the ladder's source (benches/noise.sp, run build/scratch/me/noise, made before the buffer's wake replica went from 1 to 4 units; the replica is off the signal path then) |
-| output noise, 1 Hz .. 10 MHz | tt / slow_cold / fast_hot | 242 / 214 / 267 uV rms (0.05 LSB) | estimate, the same run |
+| output noise density at 1 kHz / 100 kHz | tt, code 64 | 225 / 79 nV/rtHz | estimate: .noise, bias and buffer schematic with one rppd unit as the ladder's source (benches/noise.sp, `make noise`, run build/scratch/me/noise2) |
+| output noise, 1 Hz .. 10 MHz | tt / slow_cold / fast_hot | 234 / 207 / 259 uV rms (0.05 LSB) | estimate, the same run |
 | switch-only DNL (no mismatch) | tt / slow_cold / fast_hot | 0.045 / 0.045 / 0.054 LSB | transistors, core extracted alone (core_dc, doc/core.md) |
 
 ## Curves
@@ -174,8 +174,8 @@ drawn. doc/layout.md describes the drawing.
 - Gate voltage: every HV device whose gate swings to VDDH sees up to 3.6 V, against the 3.3 V that
   the SG13G2 process specification (section 2.4, at 27 C) gives as the HV maximum for L >= 0.6 um
   nMOS and L >= 0.5 um pMOS. Long-term reliability at 3.6 V is not shown here.
-- The noise figures are an estimate from .noise on the schematic bias and buffer; no transient
-  noise was run.
+- The noise figures are an estimate from .noise on the schematic bias and buffer with the ladder's
+  source resistance; no transient noise was run.
 - The bias and buffer are schematic only: their wiring is not extracted.
 - Superposition: OUT departs from the sum of single-bit weights by up to the table's figure,
   because every lower bit's rail current crosses the switches of bits 6 and 5; the Verilog-A model

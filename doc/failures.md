@@ -446,3 +446,10 @@ ogl_stepper.vvp: Unable to open input file", the cosimulator with 0 inputs and o
 high. Cause: $ROOT is replaced by signoff, and the record runs outside it. Fix: model/records.sh
 inlines the bench includes with $ROOT replaced, and measure/records_seq.py fails a log with such a
 line.
+
+## CI: an empty pending list stopped the run
+
+Once every row was met, signoff/pending held only its comment lines, and .ci/run's listing (grep
+for the lines that are not comments, under `set -o pipefail`) exited 1 before anything else ran: the
+clean-clone run of b4bea1d ended after 0 s. Fix: the listing prints "(none)" when nothing is
+pending (commit f84b5b3).
