@@ -93,6 +93,9 @@ reset_unknown. It prints reset_samples (12120) and reset_unknowns.
 | stepper.checks | logic_checks, min 1000 | 1296: 1044 clock edges (155 in a hold, 15 with direct high, 874 walking or at the target), 128 for 64 rises of ready, 63 falls, 61 targets |
 | stepper.reset_unknowns | logic_reset, max 0 | 0 |
 
+The sign-off in the clean-clone CI run of f84b5b3, with the model's final default parameters, gave
+the same three figures.
+
 The planted logic fault tests/faults/gray_shift2.patch (the Gray conversion shifted by two, so a
 walked step can move two Gray bits) is aimed at logic_bench; in build/scratch/stepper/faults2
 (`signoff run --only faults` on a configuration of the stepper's rows alone, 5 min 54 s) it was
