@@ -366,8 +366,9 @@ Gray pins, pd and ready at 0 throughout, and ngspice ended normally. Causes: the
 outside signoff, kept `$ROOT` in d_cosim's sim_args, which ngspice read as `$root/...`; it logged
 "Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 11/0", and went on with
 no co-simulator. The kit's PSP models were missing as well (psp103_nqs.osdi not loaded: "Unknown
-model type pspnqs103va"). Fixes: `make stepper-bench` writes `$ROOT` as the project's root and loads
-the kit's four OSDI libraries; measure/stepper.py refuses a log with either message or any error.
+model type pspnqs103va"). Fixes: `make stepper-bench` writes `$ROOT` as the project's root and runs
+with signoff's own start-up file (which loads the kit's OSDI libraries) plus the model's;
+measure/stepper.py refuses a log with either message or any error.
 Then, with rst_n low from time 0, pd stayed low until the first clock edge: an RTL flop with an
 asynchronous clear sees no negedge at time 0, so the reset took effect only at that edge (a
 simulation effect; a flop's clear is a level in silicon). Fix: the bench asserts reset with a
@@ -413,8 +414,9 @@ no warning. Fix: the check runs in build/flow itself, where the same deck finds 
 Seen in the model bench's first hand run (tt, build/scratch/model/t1): every deck logged "Unknown
 model type psp103va - ignored" and ngspice still exited 0 after a few tenths of a second. Cause: the
 decks were run outside signoff, whose start-up file (SPICE_USERINIT_DIR) loads the kit's PSP
-models. Fix: model/bench.sh runs with signoff's start-up file plus the model's osdi, and fails a run
-whose log shows an error, an unknown model type or an unopened file, whatever ngspice's exit status.
+models. Fix: model/bench.sh runs with signoff's start-up file plus the model's osdi, and
+measure/model_fit.py and measure/model.py fail a run whose log shows an error, an unknown model
+type or an unopened file, whatever ngspice's exit status.
 
 ## Model: the tanh slew could not give the transistors' 20-80 % time
 
