@@ -66,7 +66,9 @@ capacitance, one card a device), the bias, buffer and stepper as schematic or RT
 says "met on the schematic" for those rows because the bias and buffer are not drawn. Mismatch: 20
 seeded samples at each corner where the row asks for them. Worst over the three corners (tt;
 slow_cold ss, 3.0 V, -20 C; fast_hot ff, 3.6 V, 110 C) unless the row names one. The datasheet
-(doc/datasheet.md) gives minimum, typical and maximum from the same run.
+(doc/datasheet.md) gives minimum, typical and maximum from the same run. The clean-clone CI run of
+4b65880, after the review's changes (no circuit changed), gave the same figures: both SIGNOFF PASS,
+26 min 31 s wall, 95.5 core-minutes.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
