@@ -243,3 +243,10 @@ Severity: serious (a binding row at risk), minor (no binding row at risk), doc (
      - model_agreement
      - 0.0052 LSB at tt
      - met
+   * - datasheet claims beyond what holds: current without VDDL, OUT's load, wake overshoot
+     - doc
+     - stated: that current is the bias and buffer's alone (drivers draw until VDDL is up); OUT
+       into the regulator's 5 pF; the wake figure at the three corners judged only
+     - --
+     - --
+     - done

@@ -51,7 +51,7 @@ ROWS = [
     ("active power: VDDH, VDDL and VREFH", "2 MHz, carry dithered 63 <-> 64, stepper as kit cells", "power", "active_uw", "uW", 1, EXTRACTED, "tt", "worst"),
     ("active power, walking codes 39..46", "2 MHz, stepper as kit cells", "power", "active_peak_uw", "uW", 1, EXTRACTED, "tt", "worst"),
     ("OUT from VREFL with VDDL absent", "VDDH up, VDDL at 0 then late", "vddl_late", "out_dev_mv", "mV", 1, SCHEMATIC, "all", "worst"),
-    ("VDDH current with VDDL absent", "", "vddl_late", "idd_pd_ua", "uA", 1, SCHEMATIC, "all", "worst"),
+    ("VDDH current with VDDL absent", "bias and buffer alone; the core's drivers are not included", "vddl_late", "idd_pd_ua", "uA", 1, SCHEMATIC, "all", "worst"),
 ]
 
 

@@ -10,7 +10,7 @@ Figures:
   out_dev_late_mv  the same from the start of VDDL's ramp (its first sample above LATE_START of its
                    final value) to the end
   pdh_min_ratio    the lowest PDH / VDDH over the hold window: 1 while power-down is asserted
-  idd_pd_ua        VDDH's mean current over the hold window before VDDL's ramp (power-down current)
+  idd_pd_ua        VDDH's mean current over the hold window before VDDL's ramp (bias and buffer alone)
 
 Fails with no figure when the log shows a transient operating point, the table is missing, short or
 garbled, VDDH never reaches its final value, VDDL is not late (above LATE_START of its final value

@@ -157,8 +157,8 @@ The plan's blocks and ports stand. Simulation moved these choices:
 - Unit resistance 10 kOhm, chosen by the measured study at 5, 10 and 20 kOhm (doc/ru-study.md).
 - Bias mirrors of 6/1 um pMOS units, so the buffer's tail keeps its headroom at code 127, fast and
   hot at 3.0 V (design review L3, doc/buffer.md).
-- Power-down is the state without VDDL: with VDDL absent the PD shifter reads "down", so OUT is
-  clamped to VREFL whatever the supply order (design review L2).
+- With VDDL absent the PD shifter reads "down", so OUT is clamped to VREFL whatever the supply
+  order (design review L2).
 - ready means "output settled": a registered flop, cleared at once by pd, rising one clock after a
   walked step, four after a direct load and five after the synchronised wake release; pd itself
   sets the wake hold asynchronously, so a pd_req pulse shorter than a clock and the end of reset

@@ -34,7 +34,7 @@ The analog macro (subcircuit olegrayladder, in this order):
 | 5 | VREFL | reference in | 0.5 V | bottom reference; OUT is clamped to it in power-down |
 | 6 .. 12 | G6 .. G0 | VDDL logic in | 0 / VDDL | Gray code, G6 the most significant |
 | 13 | PD | VDDL logic in | 0 / VDDL | 1: bias and buffer off, OUT clamped to VREFL |
-| 14 | OUT | analog out | 502.3 .. 1097.7 mV | the reference, into up to 5 pF |
+| 14 | OUT | analog out | 502.3 .. 1097.7 mV | the reference, into the regulator's 5 pF |
 
 The stepper (rtl/ogl_stepper.sv, 1.2 V logic):
 
@@ -98,7 +98,7 @@ Typical is tt (the median of its samples or supplies); minimum and maximum over 
 | active power: VDDH, VDDL and VREFH | 2 MHz, carry dithered 63 <-> 64, stepper as kit cells |  | 506 |  | uW | transistors, core extracted (power) |
 | active power, walking codes 39..46 | 2 MHz, stepper as kit cells |  | 347 |  | uW | transistors, core extracted (power) |
 | OUT from VREFL with VDDL absent | VDDH up, VDDL at 0 then late | 3e-07 | 6e-07 | 6.52e-05 | mV | transistors, schematic (vddl_late) |
-| VDDH current with VDDL absent |  | 0.0117 | 0.0223 | 0.0357 | uA | transistors, schematic (vddl_late) |
+| VDDH current with VDDL absent | bias and buffer alone; the core's drivers are not included | 0.0117 | 0.0223 | 0.0357 | uA | transistors, schematic (vddl_late) |
 
 <!-- characteristics: end -->
 
@@ -151,9 +151,12 @@ settled at a wake (the table), and the self-checking bench found no rise before 
 - Any supply order: with VDDH up and VDDL absent the PD shifter reads "down", so the bias is off
   and OUT is held at VREFL; the drivers' gates are never both high (doc/design_review.rst, L2 and
   the first review's supply-order finding).
-- Power-down (PD high, or VDDL absent): the bias and buffer draw next to nothing from VDDH (the
-  table's VDDH current with VDDL absent), OUT is clamped to VREFL, the ladder keeps drawing its
-  VREFH current (the switches follow their Gray pins).
+- Power-down: PD high with VDDL up is the low-current state. The bias and buffer are off, OUT is
+  clamped to VREFL, the ladder keeps drawing its VREFH current (the switches follow their Gray
+  pins).
+- VDDL absent: OUT is still held at VREFL, but the core's drivers draw a large current from VDDH
+  (each level shifter is left with one node floating, which holds its NOR pair half on) until VDDL
+  comes up. The table's VDDH current with VDDL absent is the bias and buffer's alone.
 - Wake: the bias starts within the start-up time above; OUT is clamped and the output stage held
   at its working point for a fixed RC time, then released; the stepper holds the code for 2 us and
   raises ready 3 us or more after pd falls.
@@ -180,9 +183,12 @@ drawn. doc/layout.md describes the drawing.
 - Superposition: OUT departs from the sum of single-bit weights by up to the table's figure,
   because every lower bit's rail current crosses the switches of bits 6 and 5; the Verilog-A model
   carries each bit's switch resistance for it.
-- A direct jump 0 -> 127 overshoots its target (22.3 mV at slow_cold), and a wake far from VREFL
-  by up to the table's figure; a one-code step does not go beyond its end values by more than the
-  table's figure.
+- A direct jump 0 -> 127 overshoots its target (22.3 mV at slow_cold). A wake far from VREFL
+  overshoots by up to the table's figure at the three corners judged (tt, slow_cold, fast_hot); at
+  -20 C with typical or fast transistors a wake at code 127 overshoots further than that figure.
+- A one-code step does not go beyond its end values by more than the table's figure with the
+  regulator's 5 pF on OUT. With much less than 5 pF on OUT, a carry step fails the specification's
+  one-code step row.
 - The model's settling is not fitted: it settles a one-code step about 30 % faster and a full-scale
   jump up to twice as slow as the transistors (doc/model.md); settling figures here are the
   transistors'.
