@@ -156,7 +156,7 @@ settled at a wake (the table), and the self-checking bench found no rise before 
   pins).
 - VDDL absent: OUT is still held at VREFL, but the core's drivers draw a large current from VDDH
   (each level shifter is left with one node floating, which holds its NOR pair half on) until VDDL
-  comes up. The table's VDDH current with VDDL absent is the bias and buffer's alone.
+  comes up.
 - Wake: the bias starts within the start-up time above; OUT is clamped and the output stage held
   at its working point for a fixed RC time, then released; the stepper holds the code for 2 us and
   raises ready 3 us or more after pd falls.
